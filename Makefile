@@ -1,10 +1,11 @@
 # wensquelch build and test
 
 SIGNOFF ?= signoff
+CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/wsq_clkgate.sv rtl/wsq_cal.sv rtl/wsq_logic.sv
 
-.PHONY: all rtl cells squelch power blocks test unit signoff clean
+.PHONY: all rtl cells layout squelch power supply_ramp crossings blocks test unit signoff clean
 
 all: squelch
 
@@ -22,23 +23,45 @@ build/logic/wsq_logic_cells.sp: flow/logic_cells.tcl $(RTL)
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -c flow/logic_cells.tcl -- $@
 
+# CORE LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_SPICE := spice/wsq_core.sp spice/wsq_squarer.sp spice/wsq_replica.sp spice/wsq_ota.sp spice/wsq_booster.sp
+layout: build/layout/wsq_core.gds
+
+build/layout/wsq_core.gds: layout/wsq_core.tcl $(CORE_SPICE)
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wsq_core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	grep "^wsq_core:" build/layout/magic.log
+	test -s $@
+
 # WHOLE MACRO AT TYPICAL
-squelch: rtl cells
+squelch: rtl cells layout
 	$(SIGNOFF) sim signoff/wensquelch.toml squelch --corner tt
 
 # POWER WITH THE LOGIC AS KIT CELLS
-# Longer than signoff's 30-minute limit for one run, so it stays out of the configuration.
-power: rtl cells
-	mkdir -p build/power
-	cd benches && ngspice -b -o ../build/power/power.log power.sp
-	grep "p_mw" build/power/power.log
+power: rtl cells layout
+	$(SIGNOFF) sim signoff/wensquelch.toml power --corner tt --out build/power
+
+# POWER-UP WITH EN HIGH
+# About 1.4 us of the whole macro, too long for CI; the result is recorded in the README.
+supply_ramp: rtl layout
+	$(SIGNOFF) sim signoff/wensquelch.toml supply_ramp --corner $(CORNER) --out build/supply_ramp-$(CORNER)
+
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench and the threshold at the corners that benches/crossings.toml
+# adds; outside CI, recorded in doc/crossings.md.
+CROSSING_BENCHES := core_step startup comp string_settle vth
+crossings: rtl layout
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
 
 # BLOCK BENCHES AT EVERY CORNER
 # No row reads these figures, so signoff run leaves them out.
 BLOCK_BENCHES := squarer booster servo_tran string string_settle comp
 blocks:
 	@status=0; for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
-		$(SIGNOFF) sim signoff/wensquelch.toml $$bench --corner $$corner --out build/blocks/$$bench-$$corner || status=1; \
+		$(SIGNOFF) sim signoff/wensquelch.toml $$bench --corner $$corner --schematic --out build/blocks/$$bench-$$corner || status=1; \
 	done; done; exit $$status
 
 # TESTS
@@ -47,7 +70,7 @@ test: unit signoff
 unit: rtl
 	tclsh tests/all.tcl
 
-signoff: rtl cells
+signoff: rtl cells layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -4,20 +4,27 @@ Booster input resistance and rest current
 
 * SOURCES
 Vdd vdd 0 {vdd}
-Vref ref 0 {vdd/2}
 Ibias vdd ib 10u
-Vsq sq ref 0
+Ehalf half 0 vdd 0 0.5
+Vsq sq half 0
+
+* REFERENCE
+* the divider that the core puts on ref. sq is swept from vdd/2, its quiet level.
+Xbrt vdd brt 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrt2 brt ref 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrb ref brb 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrb2 brb 0 0 sky130_fd_pr__res_high_po w=0.35 l=50
 
 Xbooster sq ref ib vdd 0 wsq_booster
 
 * LOAD UNIT
 * one unit of the squarer's load divider, so R_L is half of it at this corner
 Vunit unit 0 {vdd/2}
-Xunit unit 0 0 sky130_fd_pr__res_high_po w=1 l=110
+Xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=105
 
 .control
 set num_threads=1
-save i(Vsq) i(Vdd) i(Vunit) v(unit)
+save i(Vsq) i(Vdd) i(Vunit) v(unit) v(ref) v(vdd)
 dc Vsq -0.4 0.4 2m
 let i_in = -i(Vsq)
 let r_in = 1/abs(deriv(i_in))
@@ -28,6 +35,8 @@ meas dc irest find i(Vsq) at=0
 meas dc idd find i(Vdd) at=0
 meas dc iunit find i(Vunit) at=0
 meas dc vunit find v(unit) at=0
+meas dc vref find v(ref) at=0
+meas dc vsupply find v(vdd) at=0
 let rin_rest_kohm = rrest/1000
 let rin_80_kohm = r80/1000
 let i_rest_na = irest*1e9
@@ -36,6 +45,8 @@ let r_load = -0.5*vunit/iunit
 let r_load_kohm = r_load/1000
 let rin_rest_over_rl = rrest/r_load
 let rl_over_rin_300 = r_load/r300
+let ref_offset_mv = 1000*(vref - vsupply/2)
+echo "ref_offset_mv = $&ref_offset_mv"
 echo "rin_rest_kohm = $&rin_rest_kohm"
 echo "rin_80_kohm = $&rin_80_kohm"
 echo "rin_300_ohm = $&r300"

@@ -1,15 +1,9 @@
-* SUPPLY
-vdd vdd 0 {vdd}
-vss vss 0 0
-
 * CLOCK
 * 500 MHz with 50 ps edges through the clock driver's 50 ohm.
 vclk clk_src 0 pulse(0 {vdd} 0.3n 50p 50p 950p 2n)
 rclk clk_src clk 50
 
-* ENABLE AND MARGIN
-ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
-ren en_src en 100
+* MARGIN
 vm0 margin0 0 0
 vm1 margin1 0 {vdd}
 vm2 margin2 0 {vdd}

@@ -9,7 +9,7 @@ Replica servo loop gain, Tian probe in vload
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
-Vb vb 0 0.82
+Vb vb 0 0.8
 Iota vdd ibo 10u
 Iboost vdd ibb 10u
 Itop 0 top dc 8u
@@ -25,8 +25,14 @@ Rsource src in 50
 Xsquarer in vb vload sq vdd 0 wsq_squarer
 Xreplica vb vload rep vdd 0 wsq_replica
 Xota rep vcm vdrive ibo vdd 0 wsq_ota
-Xbooster sq vcm ibb vdd 0 wsq_booster
+Xbooster sq bref ibb vdd 0 wsq_booster
+Xbrt vdd brt 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrt2 brt bref 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrb bref brb 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrb2 brb 0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrc bref 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Cw_vload vload 0 10f
+Cw_bref bref 0 4f
 Vprobe vdrive vload dc 0 ac 0
 Iprobe 0 vdrive dc 0 ac 0
 
@@ -40,7 +46,7 @@ Vcode2 code2 0 {vdd}
 Vcode3 code3 0 0
 Vcode4 code4 0 {vdd}
 Vcode5 code5 0 0
-Xcomp sq vth clk cmp_en q vdd 0 wsq_comp
+Xcomp sq vth clk cmp_en 0 q vdd 0 wsq_comp
 Vclk clk 0 0
 Vcmp_en cmp_en 0 {vdd}
 
@@ -54,8 +60,8 @@ Cvb vb 0 10f
 Cvcm vcm 0 10f
 
 * UNIT DEVICE FOR THE G'M PEAK
-XMunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vud ud 0 0.9
+XMunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vud ud 0 1.0
 Vug ug 0 0.8
 
 .control

@@ -11,7 +11,7 @@ Vcm vcm 0 {vdd/2}
 * The dc values serve the operating point of the g'm search, the pwl values the
 * transient, which starts from everything off as when en rises.
 Vstep step 0 dc 1 pwl(0 0 1n 1)
-Evb vbx 0 step 0 0.82
+Evb vbx 0 step 0 0.8
 Rvb vbx vb 1k
 Gota vdd ibo step 0 10u
 Gboost vdd ibb step 0 10u
@@ -32,7 +32,7 @@ Vcode2 code2 0 {vdd}
 Vcode3 code3 0 0
 Vcode4 code4 0 {vdd}
 Vcode5 code5 0 0
-Xcomp sq vth clk cmp_en q vdd 0 wsq_comp
+Xcomp sq vth clk cmp_en 0 q vdd 0 wsq_comp
 Vclk clk 0 0
 Vcmp_en cmp_en 0 {vdd}
 
@@ -46,8 +46,8 @@ Cvb vb 0 10f
 Cvcm vcm 0 10f
 
 * UNIT DEVICE FOR THE G'M PEAK
-XMunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vud ud 0 0.9
+XMunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vud ud 0 1.0
 Vug ug 0 0.8
 
 .ic v(xcore.vload)=0

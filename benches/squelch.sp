@@ -1,8 +1,13 @@
 * wensquelch squelch: calibration, quiet, 150 mV, 50 mV and 400 mV bursts
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/wensquelch.sp
 .include ../spice/wsq_logic_cosim.sp
 .include macro_fixture.sp
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ren en_src en 100
 
 * BURSTS
 * Peak at the pin, with 1 ns envelope edges.

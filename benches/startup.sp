@@ -1,15 +1,17 @@
-wsq_bias start-up on a slow supply ramp and from vb forced to each rail
+wsq_bias start-up on a slow supply ramp, from vb forced to each rail, and after a rise of en
 .include ../spice/wsq_core.sp
 .include ../spice/wsq_bias.sp
 .include ../spice/wsq_dac.sp
 
-.param tramp=1m tforce=1n vforce=0 force_on=0
+.param tramp=1m tforce=1n vforce=0 force_on=0 en_step=0 ten=2m
 
 * SUPPLY AND ENABLE
-* en is tied to the supply, so the bias starts unaided as the supply ramps.
+* en follows the supply unless a run asks for a step, so the bias starts unaided as the
+* supply ramps.
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vvss vss 0 0
-ren vdd en 100
+ven ensrc 0 pwl(0 0 {tramp} {vdd*(1-en_step)} {ten} {vdd*(1-en_step)} {ten+100p} {vdd})
+ren ensrc en 100
 
 * FORCED VB
 * A bench switch holds vb at vforce until tforce, then lets go.
@@ -27,17 +29,17 @@ cvth vth 0 20f
 cok bias_ok 0 5f
 
 * G'M PEAK REFERENCE
-* Four unit devices, as M1, swept at M1's drain voltage after the ramp.
+* Four M1 units, each its own instance, swept at M1's drain voltage after the run.
 vud ud 0 1
 vug ug 0 0.8
-xmu1 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu2 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu3 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu4 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
-save v(vb) v(vdd) v(bias_ok) v(xbias.vpre) v(xbias.vs) v(vcm) v(xcore.xsquarer.drain) i(vud) v(ug)
+save v(vb) v(vdd) v(bias_ok) v(en) v(xcore.xsquarer.drain) i(vud) v(ug)
 
 * RAMP
 tran 1n 1.05m 0 500n uic
@@ -52,11 +54,6 @@ meas tran vds find v(xcore.xsquarer.drain) at=1.04m
 set trip_val = "$&trip"
 set ramp_val = "$&vb_ramp"
 set vds_val = "$&vds"
-meas tran vpre_ramp find v(xbias.vpre) at=1.04m
-meas tran vs_ramp find v(xbias.vs) at=1.04m
-meas tran vcm_ramp find v(vcm) at=1.04m
-let servo_mv = 1000 * (vb_ramp - vpre_ramp)
-echo "servo_correction_mv = $&servo_mv"
 set ok_val = "$&ramp_ok"
 meas tran vdd_end find v(vdd) at=1.04m
 set vdd_val = "$&vdd_end"
@@ -78,9 +75,36 @@ tran 1n 3u 0 5n
 meas tran vb_full find v(vb) at=2.9u
 set full_val = "$&vb_full"
 
+* AFTER A RISE OF EN
+* The supply is up and en has been low for 1 us. The settling time is the last time
+* that vb is more than 5 mV from its value 2 us after en.
+alterparam force_on=0
+alterparam en_step=1
+alterparam ten=1u
+reset
+tran 0.2n 3u 0 1n
+meas tran vb_end find v(vb) at=3u
+let vb_t = v(vb)
+let t_axis = time
+let n_last = length(t_axis) - 1
+let k = n_last
+let settle_idx = -1
+while k > 0
+  if abs(vb_t[k] - vb_end) > 5m
+    let settle_idx = k
+    let k = 0
+  end
+  let k = k - 1
+end
+let t_settle_ns = -1
+if settle_idx >= 0
+  let t_settle_ns = (t_axis[settle_idx] - 1u) * 1e9
+end
+set settle_val = "$&t_settle_ns"
+
 * PEAK OF G'M
 alter vud dc = $vds_val
-dc vug 0.5 1.1 2m
+dc vug 0.5 1.1 1m
 let gm2 = deriv(deriv(-i(vud)))
 let k = 25
 let kmax = 25
@@ -107,10 +131,14 @@ if abs(err_full) > worst
 end
 let vpeak_v = vpeak
 let supply_trip_v = $trip_val
+let vb_settle_ns = $settle_val
 echo "vpeak_v = $&vpeak_v"
 echo "vb_ramp_err_mv = $&err_ramp"
 echo "vb_zero_err_mv = $&err_zero"
 echo "vb_full_err_mv = $&err_full"
+if vb_settle_ns > 0
+  echo "vb_settle_ns = $&vb_settle_ns"
+end
 if $ok_val > 0
   echo "supply_trip_v = $&supply_trip_v"
   echo "vb_err_mv = $&worst"

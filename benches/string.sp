@@ -25,7 +25,7 @@ xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd vss wsq_dac
 vsq sq 0 {vdd/2}
 vclk clk 0 0
 ven cmp_en 0 0
-xcomp sq vth clk cmp_en q vdd vss wsq_comp
+xcomp sq vth clk cmp_en vss q vdd vss wsq_comp
 croute vth 0 8f
 
 .tran 0.5n 6.4u
@@ -53,11 +53,11 @@ let monotonic = lowest gt 0
 let distinct = lowest gt 0.5 * lsb
 let lsb_mv = lsb * 1000
 let dnl_max_lsb = vecmax(dnl)
-let code20_err_lsb = (level[20] - rep_level) / lsb
+let code24_err_lsb = (level[24] - rep_level) / lsb
 echo "lsb_mv = $&lsb_mv"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "monotonic = $&monotonic"
-echo "code20_err_lsb = $&code20_err_lsb"
+echo "code24_err_lsb = $&code24_err_lsb"
 echo "codes_distinct = $&distinct"
 .endc
 .end

@@ -27,7 +27,7 @@ xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd vss wsq_dac
 vsq sq 0 {vdd/2}
 vclk clk 0 0
 ven cmp_en 0 0
-xcomp sq vth clk cmp_en q vdd vss wsq_comp
+xcomp sq vth clk cmp_en vss q vdd vss wsq_comp
 croute vth 0 8f
 
 .tran 10p 500n 0 20p

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/wsq_measure.tcl squelch|vth FILE
+# usage: tclsh benches/wsq_measure.tcl squelch|vth|supply_ramp FILE
 # FILE is ngspice wrdata output of v(env) v(detect) v(ready) v(en) v(cal_err).
 
 namespace eval wsq {}
@@ -293,16 +293,23 @@ proc wsq::vth {path} {
     return [dict create vth_in_mv [expr {[wsq::value_at $times $wave(env) $rise] * 1e3}]]
 }
 
+# The power-up record is judged as a squelch record. Its en rises with the supply,
+# so the time from en to ready is no valid time and is left out.
+proc wsq::figures {mode path} {
+    switch -- $mode {
+        squelch     {return [wsq::squelch $path]}
+        vth         {return [wsq::vth $path]}
+        supply_ramp {return [dict remove [wsq::squelch $path] t_valid_ns]}
+        default     {error "unknown measurement '$mode'"}
+    }
+}
+
 proc wsq::main {argv} {
     lassign $argv mode path
     if {$path eq "" && [info exists ::env(SIGNOFF_DIR)]} {
         set path [file join $::env(SIGNOFF_DIR) $mode.dat]
     }
-    switch -- $mode {
-        squelch {set figures [wsq::squelch $path]}
-        vth     {set figures [wsq::vth $path]}
-        default {error "unknown measurement '$mode'"}
-    }
+    set figures [wsq::figures $mode $path]
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }

@@ -88,7 +88,7 @@ if {[llength $lines] == 0} {
 }
 
 set ports {clk en bias_ok margin_0 margin_1 margin_2 margin_3 margin_4 cmp
-           code_0 code_1 code_2 code_3 code_4 code_5 cmp_en detect ready cal_err}
+           code_0 code_1 code_2 code_3 code_4 code_5 cmp_en cmp_clr detect ready cal_err}
 set channel [open $out w]
 puts $channel "* wsq_logic as sky130_fd_sc_hd cells, written by flow/logic_cells.tcl"
 puts $channel ".include $cell_spice"

@@ -8,12 +8,13 @@ module wsq_cal (
     input  logic       cmp,
     output logic [5:0] code,
     output logic       cmp_en,
+    output logic       cmp_clr,
     output logic       detect,
     output logic       ready,
     output logic       cal_err
 );
 
-    localparam int WAIT_TICKS = 6;    // ring periods after the first tick
+    localparam int WAIT_TICKS = 5;    // ring periods after the first tick
     localparam int STEPS = 6;
 
     // RESET SYNCHRONISER
@@ -45,6 +46,7 @@ module wsq_cal (
     logic [7:0] ring;
     logic tick;
     logic phase13;
+    logic first_half;
 
     always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) ring <= 8'h00;
@@ -52,10 +54,11 @@ module wsq_cal (
 
     assign tick    = ~ring[7] & ~ring[0];
     assign phase13 = ~ring[4] &  ring[5];
+    assign first_half = ~ring[7];
 
     // WAIT, STEP INDEX AND SEARCH
     // All of these move only on tick, so they are 16-cycle paths.
-    localparam logic [1:0] WAIT = 2'd0, SEARCH = 2'd1, LISTEN = 2'd2;
+    localparam logic [1:0] WAIT = 2'd0, SEARCH = 2'd1, FINAL = 2'd2, LISTEN = 2'd3;
 
     logic [1:0] state;
     logic [2:0] count;            // wait ticks, then search steps
@@ -63,12 +66,24 @@ module wsq_cal (
     logic [5:0] result;           // highest code that still fires
     logic [5:0] bit_mask;
     logic [5:0] found;
-    logic [6:0] sum;
+    logic [6:0] sum_fired;        // final code if the last decision fires
+    logic [6:0] sum_quiet;        // final code if it does not
+    logic [5:0] final_code;
+    logic       final_error;
 
     // Code 0 is never tested, so a comparator that stops at every code reads as code 1.
     assign bit_mask = 6'b100000 >> count;
     assign found    = cmp ? trial : result;
-    assign sum      = {1'b0, found} + 7'd1 + {2'b00, margin};
+
+    // Both sums are ready a step ahead from trial and result, so the last decision
+    // only selects one and the path from cmp to the code register is a multiplexer.
+    // cal_err marks a search that left the string at either end or a saturated sum.
+    assign sum_fired   = {1'b0, trial} + 7'd1 + {2'b00, margin};
+    assign sum_quiet   = {1'b0, result} + 7'd1 + {2'b00, margin};
+    assign final_code  = cmp ? (sum_fired[6] ? 6'd63 : sum_fired[5:0])
+                             : (sum_quiet[6] ? 6'd63 : sum_quiet[5:0]);
+    assign final_error = cmp ? (trial == 6'd63) | sum_fired[6]
+                             : (result == 6'd0) | sum_quiet[6];
 
     always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
@@ -93,11 +108,10 @@ module wsq_cal (
 
                 SEARCH:
                     if (count == 3'(STEPS - 1)) begin
-                        state   <= LISTEN;
+                        state   <= FINAL;
                         result  <= found;
-                        code    <= sum[6] ? 6'd63 : sum[5:0];
-                        cal_err <= (found == 6'd63) | sum[6];
-                        ready   <= 1'b1;
+                        code    <= final_code;
+                        cal_err <= final_error;
                     end else begin
                         result <= found;
                         trial  <= found | (bit_mask >> 1);
@@ -105,15 +119,29 @@ module wsq_cal (
                         count  <= count + 3'd1;
                     end
 
+                // The comparator latch still holds the last search decision, so
+                // ready waits one step for a fresh decision at the final code.
+                FINAL: begin
+                    state <= LISTEN;
+                    ready <= 1'b1;
+                end
+
                 default: ;
             endcase
         end
 
-    // COMPARATOR ENABLE
-    // One decision a step while searching, every cycle once ready.
+    // COMPARATOR ENABLE AND CLEAR
+    // One decision a step while searching and at the final code, every cycle once
+    // ready. The latch is cleared in the first half of the final step, well before
+    // its decision, so a decision that does not resolve reads as quiet.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) cmp_en <= 1'b0;
-        else        cmp_en <= ready | (state == SEARCH & phase13);
+        if (!rst_n) begin
+            cmp_en  <= 1'b0;
+            cmp_clr <= 1'b1;
+        end else begin
+            cmp_en  <= ready | ((state == SEARCH | state == FINAL) & phase13);
+            cmp_clr <= state == FINAL & first_half;
+        end
 
     assign detect = cmp & ready;
 

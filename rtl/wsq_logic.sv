@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module wsq_logic (
     input  logic [8:0]  din,      // {cmp, margin[4:0], bias_ok, en, clk}
-    output logic [9:0]  dout      // {cal_err, ready, detect, cmp_en, code[5:0]}
+    output logic [10:0] dout      // {cmp_clr, cal_err, ready, detect, cmp_en, code[5:0]}
 );
 
     wsq_cal u_cal (
@@ -13,6 +13,7 @@ module wsq_logic (
         .cmp     (din[8]),
         .code    (dout[5:0]),
         .cmp_en  (dout[6]),
+        .cmp_clr (dout[10]),
         .detect  (dout[7]),
         .ready   (dout[8]),
         .cal_err (dout[9])

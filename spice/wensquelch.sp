@@ -11,7 +11,7 @@
 xbias en vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
 xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
 xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd vss wsq_dac
-xcomp sq vth clk cmp_en cmp vdd vss wsq_comp
+xcomp sq vth clk cmp_en cmp_clr cmp vdd vss wsq_comp
 
 * TOP-LEVEL ROUTES
 * Estimated at 0.2 fF/um of metal 2 over routes of 30 to 100 um between the blocks.
@@ -25,10 +25,11 @@ cvcm vcm vss 10f
 cclk clk vss 15f
 ccmp cmp vss 6f
 ccmp_en cmp_en vss 6f
+ccmp_clr cmp_clr vss 6f
 
 * CALIBRATION LOGIC
 * The bench includes one view of wsq_logic: spice/wsq_logic_cosim.sp (Icarus through
 * d_cosim) or the synthesised kit cells written by flow/logic_cells.tcl.
 xlogic clk en bias_ok margin0 margin1 margin2 margin3 margin4 cmp
-+ code0 code1 code2 code3 code4 code5 cmp_en detect ready cal_err vdd vss wsq_logic
++ code0 code1 code2 code3 code4 code5 cmp_en cmp_clr detect ready cal_err vdd vss wsq_logic
 .ends wensquelch

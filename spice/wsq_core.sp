@@ -3,13 +3,20 @@
 .include wsq_ota.sp
 .include wsq_booster.sp
 
-* The booster's diodes sit on vcm rather than rep. Their small net current then moves
-* vcm, rep and sq together instead of offsetting sq from rep, and the servo loop on rep
-* carries no extra load.
 .subckt wsq_core in vb vcm sq rep ib_ota ib_boost vdd vss
 Xsquarer in vb vload sq vdd vss wsq_squarer
 Xreplica vb vload rep vdd vss wsq_replica
 Xota rep vcm vload ib_ota vdd vss wsq_ota
-Xbooster sq vcm ib_boost vdd vss wsq_booster
-Cw_vload vload vss 10f
+Xbooster sq bref ib_boost vdd vss wsq_booster
+
+* BOOSTER REFERENCE
+* The booster's diodes take the difference of its two bias currents, up to 0.5 uA at
+* ss_cold. They sit on a divider of their own, because on vcm that current pulled the
+* bias block's divider about 30 mV low. bref moves by 10 to 22 mV instead, which shifts
+* only the booster's onset.
+Xbrt vdd brt vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrt2 brt bref vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrb bref brb vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrb2 brb vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xbrc bref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends wsq_core

@@ -2,6 +2,8 @@
 
 * STRING
 * Unit of 640 ohm (head 220 + body 420), so 8 uA gives a 5.1 mV LSB. Width 1.41 for matching.
+* rep sits on tap 24, so the string reaches 24 LSB below it and 39 above. That covers about
+* 3.5 sigma of the quiet sq offset on each side, with a margin of 14 on top.
 xr0 t1 bottom vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr1 t2 t1 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr2 t3 t2 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
@@ -21,12 +23,12 @@ xr15 t16 t15 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr16 t17 t16 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr17 t18 t17 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr18 t19 t18 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
-xr19 rep t19 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
-xr20 t21 rep vss sky130_fd_pr__res_high_po w=1.41 l=1.56
+xr19 t20 t19 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
+xr20 t21 t20 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr21 t22 t21 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr22 t23 t22 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
-xr23 t24 t23 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
-xr24 t25 t24 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
+xr23 rep t23 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
+xr24 t25 rep vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr25 t26 t25 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr26 t27 t26 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
 xr27 t28 t27 vss sky130_fd_pr__res_high_po w=1.41 l=1.56
@@ -217,7 +219,7 @@ xcoarse7_ip coarse7 coarse_b7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * FINE SWITCHES
 * lvt on both sides, because Vtn + |Vtp| of the standard devices passes 1.62 V at ss_cold
 * and the gates would cut off over the middle of the 0.70 to 1.05 V range. Near-minimum
-* widths, because the string's own 30 kohm from tap 63 to rep dominates the settling and
+* widths, because the string's own 25 kohm from tap 63 to rep dominates the settling and
 * every switch adds its junctions to a group or vth line.
 xfn0 group0 fine0 bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp0 group0 fine_b0 bottom vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -259,16 +261,16 @@ xfn18 group2 fine2 t18 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 a
 xfp18 group2 fine_b2 t18 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn19 group2 fine3 t19 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp19 group2 fine_b3 t19 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfn20 group2 fine4 rep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp20 group2 fine_b4 rep vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfn20 group2 fine4 t20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp20 group2 fine_b4 t20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn21 group2 fine5 t21 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp21 group2 fine_b5 t21 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn22 group2 fine6 t22 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp22 group2 fine_b6 t22 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn23 group2 fine7 t23 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp23 group2 fine_b7 t23 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfn24 group3 fine0 t24 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp24 group3 fine_b0 t24 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfn24 group3 fine0 rep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp24 group3 fine_b0 rep vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn25 group3 fine1 t25 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp25 group3 fine_b1 t25 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn26 group3 fine2 t26 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -391,10 +393,10 @@ cw_t16 t16 vss 0.3f
 cw_t17 t17 vss 0.3f
 cw_t18 t18 vss 0.3f
 cw_t19 t19 vss 0.3f
+cw_t20 t20 vss 0.3f
 cw_t21 t21 vss 0.3f
 cw_t22 t22 vss 0.3f
 cw_t23 t23 vss 0.3f
-cw_t24 t24 vss 0.3f
 cw_t25 t25 vss 0.3f
 cw_t26 t26 vss 0.3f
 cw_t27 t27 vss 0.3f

@@ -35,6 +35,16 @@ test squelch-1 {detect time, release and valid time of a good record} -body {
         [dict get $figures false_detects] [dict get $figures ok]
 } -result {1 1 1 0 1}
 
+test supply-ramp-1 {a power-up record gives the squelch figures without a valid time} -body {
+    set figures [wsq::figures supply_ramp [wrdata_of squelch_ok]]
+    list [near [dict get $figures t_detect_ns] 5.95 0.01] [dict get $figures ok] \
+        [dict exists $figures t_valid_ns]
+} -result {1 1 0}
+
+test measure-mode {an unknown measurement fails} -body {
+    wsq::figures nomode [wrdata_of squelch_ok]
+} -returnCodes error -result {unknown measurement 'nomode'}
+
 test squelch-2 {a late detect fails and withholds the valid time} -body {
     set figures [wsq::squelch [wrdata_of squelch_slow]]
     list [near [dict get $figures t_detect_ns] 12.45 0.01] [dict get $figures ok] \

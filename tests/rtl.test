@@ -31,6 +31,18 @@ foreach seed {1 2 3 4 5 6 7 8 9 10} {
     } -result ok
 }
 
+# The last search decision fires for an even quiet code. It must not reach detect,
+# neither through a fresh decision at the final code nor through one that never resolves.
+foreach {name plusargs} {
+    last-fires {+quiet=20}
+    last-quiet {+quiet=21}
+    last-fires-unresolved {+quiet=20 +unresolved}
+} {
+    test rtl-$name "stale search decision at ready, $plusargs" -body {
+        run_bench +seed=12 {*}$plusargs
+    } -result ok
+}
+
 test rtl-unknown {power-up from unknown register states} -body {
     run_bench +seed=11 +xstart
 } -result ok

@@ -8,12 +8,14 @@ module tb_wsq_cal;
     logic [4:0] margin;
     logic       cmp = 1'b0;
     logic [5:0] code;
-    logic       cmp_en, detect, ready, cal_err;
+    logic       cmp_en, cmp_clr, detect, ready, cal_err;
 
     int seed;
     int rng;                      // random state for $random
     int quiet_code;               // lowest code that stops the comparator
+    int forced_quiet;
     int burst;                    // comparator fires at every code
+    int unresolved;               // the decision at the final code never resolves
     int failures = 0;
     int unknowns = 0;
     int decisions = 0;
@@ -27,15 +29,19 @@ module tb_wsq_cal;
     always #1 clk = ~clk;
 
     // COMPARATOR
-    // Fires while the threshold code is below quiet_code; decides on enabled edges.
+    // Fires while the threshold code is below quiet_code; decides on enabled edges
+    // and holds its decision, as the SR latch does, until cmp_clr clears it.
     always @(posedge clk) begin
         cycle <= cycle + 1;
         if (cmp_en) begin
-            cmp <= #0.5 burst ? 1'b1 : (int'(code) < quiet_code);
+            if (!(unresolved && !ready && decision_cycles.size() == 6))
+                cmp <= #0.5 burst ? 1'b1 : (int'(code) < quiet_code);
             decisions <= decisions + 1;
             if (!ready) decision_cycles.push_back(cycle);
         end
     end
+
+    always @(posedge cmp_clr) cmp <= #0.3 1'b0;
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -48,7 +54,7 @@ module tb_wsq_cal;
         // random register states, as at power-up
         dut.rst_sync = $random(rng);
         dut.ring = $random(rng);
-        dut.state = $unsigned($random(rng)) % 3;
+        dut.state = $random(rng);
         dut.count = $random(rng);
         dut.trial = $random(rng);
         dut.result = $random(rng);
@@ -56,6 +62,7 @@ module tb_wsq_cal;
         dut.ready = $random(rng);
         dut.cal_err = $random(rng);
         dut.cmp_en = $random(rng);
+        dut.cmp_clr = $random(rng);
         dut.u_gate.en_latched = $random(rng);
     endtask
 
@@ -63,6 +70,8 @@ module tb_wsq_cal;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         rng = seed;
         quiet_code = 5 + $unsigned($random(rng)) % 40;
+        if ($value$plusargs("quiet=%d", forced_quiet)) quiet_code = forced_quiet;
+        unresolved = $test$plusargs("unresolved");
         margin = 5'd14;
         burst = 0;
 
@@ -72,7 +81,8 @@ module tb_wsq_cal;
         if (!$test$plusargs("xstart")) scramble();
         repeat (3) @(posedge clk);
         #0.2;
-        check(!ready && !detect && !cal_err && code == 0 && !cmp_en, "outputs not reset while bias_ok is low");
+        check(!ready && !detect && !cal_err && code == 0 && !cmp_en && cmp_clr,
+              "outputs not reset while bias_ok is low");
 
         repeat (37 + $unsigned($random(rng)) % 20) @(posedge clk);
         #0.3 bias_ok = 1'b1;
@@ -83,22 +93,24 @@ module tb_wsq_cal;
         // unknown outputs after reset
         repeat (4) @(posedge clk);
         #0.2;
-        if ((^{code, cmp_en, detect, ready, cal_err}) === 1'bx) begin
+        if ((^{code, cmp_en, cmp_clr, detect, ready, cal_err}) === 1'bx) begin
             unknowns++;
-            $display("UNKNOWN seed %0d: code %b cmp_en %b detect %b ready %b cal_err %b",
-                     seed, code, cmp_en, detect, ready, cal_err);
+            $display("UNKNOWN seed %0d: code %b cmp_en %b cmp_clr %b detect %b ready %b cal_err %b",
+                     seed, code, cmp_en, cmp_clr, detect, ready, cal_err);
         end
 
         wait (ready);
         cycles_to_ready = cycle - bias_ok_cycle;
         check(cycles_to_ready >= 2 + 96 + 96 && cycles_to_ready <= 2 + 96 + 96 + 18,
               $sformatf("ready after %0d cycles", cycles_to_ready));
-        check(decision_cycles.size() == 6, $sformatf("%0d decisions in the search", decision_cycles.size()));
+        check(decision_cycles.size() == 7,
+              $sformatf("%0d decisions in the search and at the final code", decision_cycles.size()));
         for (int i = 1; i < decision_cycles.size(); i++)
             check(decision_cycles[i] - decision_cycles[i - 1] == 16, "steps are not 16 cycles apart");
         #0.2;
         check(code == quiet_code + 14, $sformatf("code %0d for quiet code %0d", code, quiet_code));
         check(!cal_err, "cal_err on a good search");
+        check(!detect, "detect high as ready rises");
 
         // listening: comparator every cycle, detect follows it
         repeat (3) @(posedge clk);
@@ -134,12 +146,21 @@ module tb_wsq_cal;
         #0.2;
         check(cal_err && code == 63, "no cal_err for a saturated sum");
 
+        // a comparator that never fires leaves the search below the string
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        quiet_code = 0;
+        #0.3 en = 1'b1;
+        wait (ready);
+        #0.2;
+        check(cal_err && code == 15, $sformatf("no cal_err for a search that never fired (code %0d)", code));
+
         $display("RESULT seed=%0d failures=%0d unknowns=%0d", seed, failures, unknowns);
         $finish;
     end
 
     initial begin
-        #20000;
+        #30000;
         $display("RESULT seed=%0d failures=%0d unknowns=%0d timeout", seed, failures + 1, unknowns);
         $finish;
     end

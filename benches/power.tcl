@@ -1,0 +1,191 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/power.tcl, run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set
+#
+# The macro with the logic as kit cells runs for about an hour, so the listening power
+# is taken in two runs at the same corner. The analog blocks are simulated with the
+# logic in co-simulation, whose bridges draw nothing from vdd, and the logic is
+# simulated alone as sky130_fd_sc_hd cells, driven into its listening state.
+
+namespace eval power {}
+
+proc power::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc power::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc power::spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The top level without its includes, because the netlist from signoff holds the blocks.
+proc power::top_level {root} {
+    set lines {}
+    foreach line [split [power::slurp [file join $root spice wensquelch.sp]] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc power::run {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b -o $log $deck} message]} {
+        if {![file exists $log]} {
+            error "ngspice did not run on $deck: $message"
+        }
+    }
+    set text [power::slurp $log]
+    if {[regexp -line {^\s*(Error|ERROR)\M.*$} $text line]} {
+        error "[file tail $deck]: $line"
+    }
+    return $text
+}
+
+proc power::figure {text name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]
+            || ![string is double -strict $value]} {
+        error "no figure $name"
+    }
+    return $value
+}
+
+# ANALOG BLOCKS
+proc power::analog_deck {root header netlist} {
+    set cosim [string map [list {$ROOT} $root] [power::slurp [file join $root spice wsq_logic_cosim.sp]]]
+    return "wensquelch listening power of the analog blocks
+.include $header
+.include $netlist
+[power::top_level $root]
+$cosim
+.include [file join $root benches macro_fixture.sp]
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ren en_src en 100
+venv env 0 0
+
+.control
+set num_threads=1
+save i(vdd) v(vdd) v(ready)
+tran 50p 620n 0 50p
+let ready_level = v(ready) - 0.5 * v(vdd)
+meas tran t_ready when ready_level=0 rise=1
+if t_ready < 530e-9
+  meas tran i_listen avg i(vdd) from=540n to=620n
+  let p = -i_listen * v(vdd)\[0\] * 1e3
+  echo \"p_analog_mw = \$&p\"
+  echo \"t_ready_ns = \$&t_ready\"
+else
+  echo \"power: ready did not rise before the listening window\"
+end
+.endc
+.end
+"
+}
+
+# LOGIC ALONE
+# Each output is loaded as in the macro: the string decoder, the comparator's gates and
+# one gate of the power manager on each status output.
+proc power::logic_deck {root header cells} {
+    return "wensquelch listening power of the calibration logic as kit cells
+.include $header
+.include $cells
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+vclk clk_src 0 pulse(0 {vdd} 0.3n 50p 50p 950p 2n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
+ren en_src en 100
+vbias bias_ok_src 0 pwl(0 0 6n 0 6.1n {vdd})
+rbias bias_ok_src bias_ok 1k
+vcmp cmp 0 0
+vm0 margin_0 0 0
+vm1 margin_1 0 {vdd}
+vm2 margin_2 0 {vdd}
+vm3 margin_3 0 {vdd}
+vm4 margin_4 0 0
+
+xlogic clk en bias_ok margin_0 margin_1 margin_2 margin_3 margin_4 cmp
++ code_0 code_1 code_2 code_3 code_4 code_5 cmp_en cmp_clr detect ready cal_err vdd vss wsq_logic
+
+c_code0 code_0 0 6f
+c_code1 code_1 0 6f
+c_code2 code_2 0 6f
+c_code3 code_3 0 6f
+c_code4 code_4 0 6f
+c_code5 code_5 0 6f
+c_cmp_en cmp_en 0 6f
+c_cmp_clr cmp_clr 0 6f
+c_detect detect 0 4f
+c_ready ready 0 4f
+c_cal_err cal_err 0 4f
+
+.control
+set num_threads=1
+save i(vdd) v(vdd) v(ready)
+tran 50p 480n 0 50p
+let ready_level = v(ready) - 0.5 * v(vdd)
+meas tran t_ready when ready_level=0 rise=1
+if t_ready < 410e-9
+  meas tran i_listen avg i(vdd) from=420n to=480n
+  let p = -i_listen * v(vdd)\[0\] * 1e3
+  echo \"p_logic_mw = \$&p\"
+else
+  echo \"power: the logic did not reach ready before its listening window\"
+end
+.endc
+.end
+"
+}
+
+proc power::main {} {
+    set root [pwd]
+    set header [power::env SIGNOFF_HEADER]
+    set netlist [power::env SIGNOFF_NETLIST]
+    set dir [power::env SIGNOFF_DIR]
+    set cells [file join $root build logic wsq_logic_cells.sp]
+    if {![file readable $cells]} {
+        error "$cells is missing (make cells)"
+    }
+
+    set analog [file join $dir power_analog.sp]
+    set logic [file join $dir power_logic.sp]
+    power::spit $analog [power::analog_deck $root $header $netlist]
+    power::spit $logic [power::logic_deck $root $header $cells]
+
+    set p_analog [power::figure [power::run $analog] p_analog_mw]
+    set p_logic [power::figure [power::run $logic] p_logic_mw]
+    foreach value [list $p_analog $p_logic] {
+        if {$value <= 0} {
+            error "power $value mW is not positive"
+        }
+    }
+    puts [format "p_analog_mw = %.6g" $p_analog]
+    puts [format "p_logic_mw = %.6g" $p_logic]
+    puts [format "p_mw = %.6g" [expr {$p_analog + $p_logic}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {power::main} message]} {
+        puts stderr "power: $message"
+        exit 1
+    }
+}
