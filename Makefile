@@ -54,7 +54,7 @@ supply_ramp: rtl layout
 # adds; outside CI, recorded in doc/crossings.md.
 CROSSING_BENCHES := core_step startup comp string_settle vth
 crossings: rtl layout
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
 
 # BLOCK BENCHES AT EVERY CORNER
 # No row reads these figures, so signoff run leaves them out.

@@ -4,8 +4,9 @@ vclk clk_src 0 pulse(0 {vdd} 0.3n 50p 50p 950p 2n)
 rclk clk_src clk 50
 
 * MARGIN
-vm0 margin0 0 0
-vm1 margin1 0 {vdd}
+* 13 LSB, about 95 mV at the pin at tt
+vm0 margin0 0 {vdd}
+vm1 margin1 0 0
 vm2 margin2 0 {vdd}
 vm3 margin3 0 {vdd}
 vm4 margin4 0 0

@@ -117,8 +117,8 @@ ren en_src en 100
 vbias bias_ok_src 0 pwl(0 0 6n 0 6.1n {vdd})
 rbias bias_ok_src bias_ok 1k
 vcmp cmp 0 0
-vm0 margin_0 0 0
-vm1 margin_1 0 {vdd}
+vm0 margin_0 0 {vdd}
+vm1 margin_1 0 0
 vm2 margin_2 0 {vdd}
 vm3 margin_3 0 {vdd}
 vm4 margin_4 0 0

@@ -149,6 +149,20 @@ proc wsq::pick_burst {bursts peak} {
     return $best
 }
 
+# Every burst within 20% of the peak asked for, in time order.
+proc wsq::bursts_near {bursts peak} {
+    set result {}
+    foreach burst $bursts {
+        if {abs([lindex $burst 2] - $peak) < 0.2 * $peak} {
+            lappend result $burst
+        }
+    }
+    if {[llength $result] == 0} {
+        error "no burst of [expr {$peak * 1e3}] mV peak in the record"
+    }
+    return $result
+}
+
 proc wsq::first_edge {edges direction from to} {
     foreach {at kind} $edges {
         if {$kind eq $direction && $at >= $from && $at <= $to} {
@@ -192,7 +206,8 @@ proc wsq::squelch {path} {
     set en_edges [wsq::crossings $times $wave(en) $logic_level]
 
     set bursts [wsq::bursts $times $wave(env)]
-    lassign [wsq::pick_burst $bursts 0.15] start150 end150
+    set bursts150 [wsq::bursts_near $bursts 0.15]
+    lassign [lindex $bursts150 0] start150 end150
     lassign [wsq::pick_burst $bursts 0.05] start50 end50
     lassign [wsq::pick_burst $bursts 0.40] start400 end400
 
@@ -223,17 +238,28 @@ proc wsq::squelch {path} {
         set ok 0
     }
 
-    # 150 mV: flagged within 10 ns and held to the burst's end
-    set rise150 [wsq::first_edge $detect_edges rise $start150 $end150]
-    if {$rise150 eq "" || [wsq::value_at $times $wave(detect) $start150] >= $logic_level} {
-        set ok 0
-    } else {
-        set t_detect [expr {($rise150 - $start150) * 1e9}]
-        dict set figures t_detect_ns $t_detect
-        if {$t_detect > 10.0} {
+    # 150 mV: every burst flagged within 10 ns, the slowest one reported. The
+    # bursts start at different phases of the clock. The first is held to its end.
+    set t_detect ""
+    foreach burst $bursts150 {
+        lassign $burst start end
+        set rise [wsq::first_edge $detect_edges rise $start $end]
+        if {$rise eq "" || [wsq::value_at $times $wave(detect) $start] >= $logic_level} {
+            set ok 0
+            set t_detect ""
+            break
+        }
+        set delay [expr {($rise - $start) * 1e9}]
+        if {$t_detect eq "" || $delay > $t_detect} {
+            set t_detect $delay
+        }
+        if {$start == $start150 && [wsq::count_edges $detect_edges fall $rise $end] > 0} {
             set ok 0
         }
-        if {[wsq::count_edges $detect_edges fall $rise150 $end150] > 0} {
+    }
+    if {$t_detect ne ""} {
+        dict set figures t_detect_ns $t_detect
+        if {$t_detect > 10.0} {
             set ok 0
         }
     }

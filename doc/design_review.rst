@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it
 and got only the requirements and the plan. They worked concrete cases through it
 by hand from the kit's model files and the sky130_fd_sc_hd Liberty files. Nothing
 was simulated in the review. A second reading of the plan against the
-specification added R2-1 and R2-2. Each fault below was fixed in the plan or in
-the circuit. No requirement was eased.
+specification added R2-1 and R2-2. The first circuit's runs and one more reviewer
+added DR-13 to DR-23, and a review of the changes made for them added R3-1 to
+R3-6. Each fault below was fixed in the plan or in the circuit, or is listed as
+open. No requirement was eased.
 
 A test or run is named only where it exists and was run. "Not built" means the
 part that would carry the test is on the pending list.
@@ -25,9 +27,9 @@ part that would carry the test is on the pending list.
        output resistance, so the threshold moved about 6% per 10 mV of vb error,
        and the res/process crossings put it at 57 and 125 mV.
      - high
-     - ``sq`` and ``rep`` carry a res_high_po load R_L, and the string current
-       istr = 8 d^2 g'm comes from the bias units, so the threshold goes as
-       d sqrt(R_u/R_L) and vb enters at second order.
+     - ``sq`` and ``rep`` carry a res_high_po load R_L, and the LSB is a bias
+       current times a res_high_po ratio (DR-15), so vb enters the threshold at
+       second order.
      - Bench ``squarer`` (DC gain, 50 and 150 mV steps) at tt, ss_cold and
        ff_hot. Row threshold_sigma (bench ``vth``). The planted fault that
        removes R_L is not built.
@@ -36,9 +38,8 @@ part that would carry the test is on the pending list.
        calibration ran with M1 off.
      - high
      - vb is preset from a diode-connected unit at power-up and at each ``en``
-       rise, and the servo's correction is clamped. The clamp is 25 mV in the
-       first circuit, because its servo does not yet converge (note *g'm-peak
-       servo swamped by drain-voltage error*).
+       rise. The first circuit's servo never converged (note *g'm-peak servo
+       swamped by drain-voltage error*) and was replaced (DR-16).
      - Row bias_startup (bench ``startup``: 1 ms ramp, vb from 0 and from vdd).
        The squelch bench starts with ``en`` low. The planted fault that removes
        the preset is not built.
@@ -47,8 +48,8 @@ part that would carry the test is on the pending list.
        equalled ``rep`` and a low quiet ``sq`` trimmed to a threshold near 0.
      - high
      - istr runs from ``top`` through all 64 units to ``bottom``, and ``rep``
-       is tap 20.
-     - Bench ``string``: all 64 codes, monotonic, distinct, code 20 against
+       is tap 24 (R3-2).
+     - Bench ``string``: all 64 codes, monotonic, distinct, code 24 against
        ``rep``. Row quiet_50mv.
    * - DR-04
      - The replica's mirror and sink ran at other drain voltages than the
@@ -58,14 +59,14 @@ part that would carry the test is on the pending list.
        run at the same voltages. The booster's net rest current is held under
        0.5 uA.
      - Bench ``squarer`` prints quiet ``sq`` minus ``rep`` per corner. Bench
-       ``booster`` prints the rest current. The mismatch run of it is not
-       built.
+       ``booster`` prints the rest current. Row sq_rep_sigma (bench
+       ``core_mc``) holds it in mismatch.
    * - DR-05
      - A shunt C_c of 12 to 50 pF on ``vload`` slewed for 0.7 to 3 us after
        ``en``, so the search ran on a moving ``sq``.
      - high
      - R_L lowers the replica stage gain and moves the ``rep`` pole out, so
-       C_c is small. The wait counts 96 cycles.
+       C_c is small. The wait and the first search step count 96 cycles.
      - Row servo_pm (bench ``servo``, ``rep`` fully loaded). Bench
        ``servo_tran`` settles ``rep`` from ``en``. Row valid_time. The planted
        C_c times 10 fault is not built.
@@ -79,7 +80,7 @@ part that would carry the test is on the pending list.
        capacitor (note *String settling through a six-level tree*). That change
        has not had a review of its own.
      - Bench ``string_settle`` at ss_cold (31 to 32, 0 to 63, 63 to 0). Bench
-       ``comp`` decision time at ss_cold, which is still open.
+       ``comp`` decision time at ss_cold (row comp_decision).
    * - DR-07
      - valid_time timed ``ready``, a clock count, so it passed with vb stuck or
        ``vload`` slewing.
@@ -97,8 +98,8 @@ part that would carry the test is on the pending list.
        through two flops on ``clk``.
      - The logic's Icarus tests run from ten random register states and from
        unknown states, ``en`` high, ``bias_ok`` late, each checking a full
-       search. The ngspice run with ``en`` tied high through a supply ramp is
-       not built.
+       search. ``make supply_ramp`` powers the whole macro up with ``en``
+       tied high (result in the README).
    * - DR-09
      - At ss_n40C_1v60 a 6-bit wait counter and the saturating add do not fit in
        one 2 ns cycle.
@@ -114,9 +115,7 @@ part that would carry the test is on the pending list.
      - The search registers' clock is gated off while listening, and the
        budget counts every branch.
      - Rows power and power_stretch (bench ``power``, the logic as kit
-       cells). The bench does not finish within signoff's 30-minute limit, so
-       it runs as ``make power`` (1.005 mW at tt on 2026-12-22) and the row
-       power is pending.
+       cells, see DR-19).
    * - DR-11
      - A registered ``detect`` left 5 ns on ``sq`` and totals of 9.4 to 9.8 ns
        against 10.
@@ -128,9 +127,8 @@ part that would carry the test is on the pending list.
      - medium
      - Each vth sample is a short ramp after calibration that saves only the
        measured nodes.
-     - The run time that .ci/run prints, 1060 s and 995 s on clean clones of
-       two commits on 2026-12-22. Each vth sample took about 5.5 minutes,
-       against about 3.
+     - The run time that .ci/run prints. Each vth sample takes about 6 minutes
+       of one core, against about 3 in the plan.
    * - R2-1
      - With ``en`` high through a 1 ms supply ramp, ``bias_ok`` rose with the
        reference near 1.1 V and the whole search ran there, where the
@@ -141,15 +139,194 @@ part that would carry the test is on the pending list.
        1.62 V at every corner. A copy of the preset unit compares 0.57 vdd with
        the preset voltage, so the trip follows the unit's threshold.
      - Bench ``startup`` prints ``supply_trip_v`` on the 1 ms ramp at each
-       corner. The whole-macro run through the ramp with ``en`` high is not
-       built.
+       corner. ``make supply_ramp`` runs the whole macro through a ramp with
+       ``en`` high.
    * - R2-2
      - The PMOS diode turns M1's squared current back into a nearly linear
        voltage before R_f and C_f average it, losing much of the step.
      - medium
      - A filter capacitor sits on the diode's drain, ahead of R_f, so the
-       current is averaged before the diode converts it. Without it the step
+       current is averaged before the diode converts it. C_f is gone since
+       (note in the squarer's comments), so R_f works into the mirror's gates. Without it the step
        fell by only 3% at tt, because the diode's and mirror's gates already
        hold the node.
      - Bench ``squarer`` at tt with and without that capacitor (note
        *Squaring loss at the PMOS diode*).
+
+Findings from the first circuit
+-------------------------------
+
+DR-13 to DR-19 come from runs of the first circuit, DR-20 to DR-23 from a reviewer
+who read the changed plan by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-13
+     - ``detect`` is the latch AND ``ready``, and the latch still held the last
+       search decision when ``ready`` rose. It fired in about half of all
+       calibrations (15 of 30 mismatch samples at tt).
+     - high
+     - A final 16-cycle step: the final code is loaded, ``cmp_clr`` clears the
+       latch, one gated decision is taken at the final code, then ``ready``
+       rises. The wait before the search is one ring period shorter, so
+       ``ready`` keeps its time.
+     - Icarus cases ``rtl-last-fires``, ``rtl-last-quiet`` and
+       ``rtl-last-fires-unresolved`` in tests/rtl.test. Row threshold_sigma,
+       where every sample must give a threshold.
+   * - DR-14
+     - The quiet ``sq`` sat off ``rep`` by over 100 mV sigma with w=1 l=0.15
+       units, and 7 of 30 samples trimmed to code 63.
+     - high
+     - Four w=2 l=0.25 units in the squarer and two in the replica, with the
+       replica exactly half the squarer.
+     - Row sq_rep_sigma (bench ``core_mc``, 30 samples at tt, 28.6 mV on the
+       schematic).
+   * - DR-15
+     - istr was a difference of unit currents whose mismatch was of the order of
+       the difference. Thresholds spread from 74 to 148 mV.
+     - high
+     - istr is a sum of mirror copies of the V_GS/R current, so the LSB is a
+       current times a res_high_po ratio.
+     - Row lsb_mismatch (bench ``bias_mc``, 30 samples at tt).
+   * - DR-16
+     - The third difference of the servo units was below their mismatch and
+       drain-voltage error, so the servo sat at its clamp, and the preset
+       tracked the wrong way over temperature.
+     - high
+     - A replica unit on its own copy of M1's diode is driven by an amplifier on
+       ``vb`` until its drain matches a target diode carrying nine times a mix
+       of the PTAT and V_GS/R currents. A diode-connected unit presets ``vb``.
+     - Rows bias_startup (bench ``startup``), bias_pm (bench ``biasloop``,
+       which breaks the loop inside the bias block with two forced-source AC
+       runs, because the loop never leaves the block) and bias_vb_mismatch
+       (bench ``bias_mc``).
+   * - DR-17
+     - The threshold followed 1/(mu R): 73, 94 and 136 mV at ss_cold, tt and
+       ff_hot.
+     - high
+     - The LSB comes from the V_GS/R current, which falls with temperature as
+       the squaring gain does.
+     - Row vth_corners (bench ``vth`` without mismatch at each corner, 65 to
+       115 mV).
+   * - DR-18
+     - The vth ramp started before ``ready`` at ss_cold.
+     - low
+     - The ramp starts at 540 ns, 40 ns after the latest ``ready``.
+     - Bench ``vth`` at ss_cold in row vth_corners.
+   * - DR-19
+     - The power bench with the logic as kit cells took about 55 minutes.
+     - medium
+     - Two runs in one command bench: the analog blocks with the logic in
+       co-simulation, and the logic alone as kit cells in its listening state
+       (note *Power bench too long for signoff*).
+     - Rows power and power_stretch (bench ``power``).
+   * - DR-20
+     - At ss_cold one decision after gated edges did not finish in the 1 ns
+       high phase, so a stale decision could outlive the clear.
+     - high
+     - The latch is cleared before the final decision, and the comparator
+       decides in under 0.5 ns over 0.67 to 0.95 V at every corner.
+     - Row comp_decision (bench ``comp``, both ends of the span, both signs).
+       Row valid_time at ss_cold.
+   * - DR-21
+     - With a large offset spread the comparator's common mode followed the
+       quiet ``sq`` down to 0.57 V at ss_cold.
+     - high
+     - The unit-area change of DR-14 keeps the inputs within about 0.67 to
+       0.95 V, and the comparator's inputs are raised by PMOS followers.
+     - Row comp_decision at ss_cold at 0.67 V.
+   * - DR-22
+     - A PTAT LSB alone moves the threshold by about -20% and +18% over
+       temperature.
+     - medium
+     - The weights were taken from the whole-macro threshold at the three
+       corners. The PTAT share came out at zero (note *String current
+       weights*).
+     - Row vth_corners. The crossings run (``make crossings``, recorded in
+       doc/crossings.md).
+   * - DR-23
+     - A 1 ms supply ramp of the whole macro runs for hours.
+     - medium
+     - The 1 ms ramp stays on wsq_bias. The whole macro is powered up with
+       ``en`` tied high on a 400 ns ramp from 0 V.
+     - Bench ``startup`` in CI. ``make supply_ramp``, recorded in the README.
+
+Review of the changes
+---------------------
+
+One reviewer read the specification, the plan and a list of the changes above
+(the shorter wait and final step, the latch clear, the resized core, the
+booster's own reference divider, the faster servo, the two-run power bench and
+the one-row core layout). The reviewer worked by hand from the kit's models and
+ran three small operating points. The project's circuits were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The final code was ``found + 1 + margin`` with ``found`` taken from the
+       last decision, so the path from ``cmp`` through the saturating add to
+       the code register had to close in two cycles. At ss_n40C_1v60 the add
+       alone takes 3 to 6 ns.
+     - high
+     - Both sums, for a last decision that fires and one that does not, are
+       formed a step ahead from the search registers, and the last decision
+       only selects one. The path from ``cmp`` to the code is a multiplexer.
+     - The Icarus tests (codes with carries across the random seeds). Row
+       logic_setup is not built.
+   * - R3-2
+     - With ``rep`` on tap 20 and a 5 mV LSB the string reached 100 mV below
+       ``rep``, 3.5 sigma of the 28.6 mV offset with nothing left for the
+       comparator's offset. A part below the string's first code trimmed
+       silently high.
+     - high
+     - ``rep`` is on tap 24, so the string reaches 24 LSB below it and 25 above
+       the margin of 13. ``cal_err`` also rises when the comparator never fired.
+     - Row threshold_sigma (every sample must trim and give a value). Icarus
+       case of a comparator that never fires.
+   * - R3-3
+     - The 810 um row carries about 250 uA on its rails, so the squarer's and
+       the replica's mirrors can sit at supplies several mV apart.
+     - medium
+     - vdd and vss are 2 um metal3 rails. A static offset from the rails is
+       trimmed out like any other.
+     - None: the extraction is capacitance only, so no bench shows the drop.
+   * - R3-4
+     - The booster's reference does not follow the quiet ``sq`` of a part with
+       a large offset, so such a part sees a different load at its threshold.
+     - medium
+     - None yet. The spread it causes is inside the threshold's mismatch run.
+     - Row threshold_sigma. Release time on the extreme samples is not run.
+   * - R3-5
+     - Long res_high_po are drawn as 25 um pieces. Each piece adds two contact
+       heads, so R_L is about 4.5% higher on the extracted core than in the
+       schematic, and LVS passes.
+     - low
+     - None. The whole-macro benches simulate the extracted core, which holds
+       the heads. The schematic block benches read the one-piece values.
+     - Bench ``core_step`` on the schematic and on the extracted core.
+   * - R3-6
+     - A short low pulse on ``en`` may leave the delay in ``bias_ok`` charged, so
+       the search could start before the bias and servo have settled.
+     - low
+     - None yet.
+     - Not built: a squelch run with ``en`` low for 5 to 20 ns.
+
+The reviewer found the clear and the final decision, an unresolved search
+decision, an ``en`` fall at any point, the settling before the first decision,
+``en`` to ``ready`` at every corner, the headroom at ss_cold, the gate-bias time
+constant, the booster's divider, the servo's margin at the crossings, the power
+method and the common centroid sound.

@@ -38,18 +38,19 @@ xclocn gate_n vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * LEVEL SHIFT
 * PMOS followers lift both inputs by about 0.5 V. At ss, -40 C and 1.62 V an lvt pair
 * at 0.67 V carries about 2 uA/um, too little to slew its drains inside 0.5 ns. The
-* 50 kohm loads keep about 3 to 20 uA in each follower over the corners and the
-* common-mode span, and the bodies are tied to the sources to hold the shift.
-xloadp vdd shift_p vss sky130_fd_pr__res_high_po w=0.69 l=100
-xloadn vdd shift_n vss sky130_fd_pr__res_high_po w=0.69 l=100
+* bodies are tied to the sources to hold the shift. A rising input is followed only as
+* fast as the load pulls the shifted node up, so the loads are 25 kohm. With 50 kohm
+* a 150 mV burst at ss_cold was flagged one clock edge later, at 9.4 ns.
+xloadp vdd shift_p vss sky130_fd_pr__res_high_po w=0.69 l=50
+xloadn vdd shift_n vss sky130_fd_pr__res_high_po w=0.69 l=50
 xfollowp vss gate_p shift_p shift_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 mV sigma between the two, 14 mV at w=2
 xfollown vss gate_n shift_n shift_n sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* About 60 fF on each shifted node absorbs part of the pair's gate charge at each clock
+* About 70 fF on each shifted node absorbs part of the pair's gate charge at each clock
 * edge, which the followers' gate capacitance carries back onto sq and vth. More slows
-* a rising sq, because only the 50 kohm load pulls a shifted node up.
-xholdp shift_p vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xholdn shift_n vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* a rising sq, because only the load pulls a shifted node up.
+xholdp shift_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xholdn shift_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * STRONGARM
 * lvt cross pair, because the standard devices barely turn on at 1.62 V and -40 C

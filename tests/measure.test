@@ -67,6 +67,21 @@ test squelch-5 {bursts are told apart by amplitude, not by order} -body {
         [near [dict get $figures t_release_ns] 19.55 0.01] [dict get $figures ok]
 } -result {1 1 0}
 
+test squelch-phases-1 {the slowest of several 150 mV bursts is reported} -body {
+    set figures [wsq::squelch [wrdata_of squelch_phases]]
+    list [near [dict get $figures t_detect_ns] 8.025 0.01] [dict get $figures ok]
+} -result {1 1}
+
+test squelch-phases-2 {the slowest burst wins when it comes first} -body {
+    set figures [wsq::squelch [wrdata_of squelch_phases_reversed]]
+    list [near [dict get $figures t_detect_ns] 8.0 0.01] [dict get $figures ok]
+} -result {1 1}
+
+test squelch-phases-3 {a 150 mV burst that is never flagged fails and gives no detect time} -body {
+    set figures [wsq::squelch [wrdata_of squelch_phase_missed]]
+    list [dict exists $figures t_detect_ns] [dict get $figures ok] [dict exists $figures t_valid_ns]
+} -result {0 0 0}
+
 test squelch-6 {a missing record fails} -body {
     wsq::squelch [file join $here cases no_such.dat]
 } -returnCodes error -match glob -result {cannot read*}

@@ -25,3 +25,8 @@ With one PTAT and eight V_GS/R fingers the LSB is 4% low at ss_cold and 1% high 
 ff_hot. Nine V_GS/R fingers alone give 1.12 and 0.86, so every PTAT finger trades about
 5% at ss_cold for 7% at ff_hot. The same two currents set the replica's target (one
 finger of each, times nine), which keeps vb within 20 mV of the peak.
+
+The whole-macro threshold decided the mix. With one PTAT finger the vth bench (margin
+14, no mismatch) gave 95.6, 100.3 and 112.3 mV at ss_cold, tt and ff_hot, high at
+ff_hot and 2.7 mV from the 115 mV edge of the window. istr is now nine V_GS/R fingers
+with no PTAT share, and the benches use a margin of 13.

@@ -13,5 +13,8 @@ of matched pairs at tt gave these spreads of the difference:
 | nfet_01v8_lvt diodes, w=2 l=0.35 (input pair) | 40 uA | 8.1 mV |
 | nfet_01v8_lvt diodes, w=2 l=0.15 (cross pair) | 40 uA | 7.5 mV |
 
-Fix: the followers went to w=4 l=0.5. A larger follower also carries more kickback
-back to the inputs, which is why we did not go further.
+Fix: the followers went to w=4 l=0.5. The same run now gives 15.7 mV, still over the
+budget. Taking the followers' 7.2 mV out leaves about 14 mV to the StrongARM, whose
+pair sees about 1.4 V of gate drive after the shift and so has little gain ahead of
+the latch. A larger follower or pair carries more kickback back to the inputs, and
+wider cross devices pushed the decision at ss_cold past 0.5 ns, so this stays open.

@@ -18,5 +18,6 @@ Cause: three slow stages in series.
 Fix: PMOS followers (pfet_01v8_lvt, bodies tied to the sources, res_high_po loads)
 lift both inputs by about 0.5 V ahead of the pair, the cross pair is lvt, the clock
 gate is a NAND and an inverter driven by clk, and q is a NOR of the latch node and
-clr with reset also pulling q down directly. The worst decision at ss_cold is now
-below 0.5 ns at both ends of the span.
+clr with reset also pulling q down directly. The worst decision over both ends of the
+span and both signs of a 5 mV overdrive is now 0.46 ns at ss_cold, 0.36 ns at tt and
+0.35 ns at ff_hot.
