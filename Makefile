@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/wsq_clkgate.sv rtl/wsq_cal.sv rtl/wsq_logic.sv
 
-.PHONY: all rtl cells layout squelch power supply_ramp crossings blocks test unit signoff clean
+.PHONY: all rtl cells layout plots squelch power supply_ramp crossings blocks test unit signoff clean
 
 all: squelch
 
@@ -35,6 +35,15 @@ build/layout/wsq_core.gds: layout/wsq_core.tcl $(CORE_SPICE)
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	grep "^wsq_core:" build/layout/magic.log
 	test -s $@
+
+# PLOTS
+# Committed PNG, made from our own runs by gnuplot.
+plots: doc/wsq_core_layout.png
+
+doc/wsq_core_layout.png: build/layout/wsq_core.gds doc/plots/layout.tcl
+	mkdir -p build/plots
+	tclsh doc/plots/layout.tcl build/layout/cells build/plots/layout.gp $@
+	gnuplot build/plots/layout.gp
 
 # WHOLE MACRO AT TYPICAL
 squelch: rtl cells layout

@@ -64,6 +64,28 @@ proc power::figure {text name} {
     return $value
 }
 
+# LISTENING WINDOW
+# Mean supply power from the window's start (ns) to the end of the run, printed only
+# when ready rose at least 10 ns before the window.
+proc power::listening {figure from to} {
+    set ready_by [format %ge-9 [expr {$from - 10}]]
+    return [string map [list @FIGURE@ $figure @FROM@ ${from}n @TO@ ${to}n @READY@ $ready_by] {.control
+set num_threads=1
+save i(vdd) v(vdd) v(ready)
+tran 50p @TO@ 0 50p
+let ready_level = v(ready) - 0.5 * v(vdd)
+meas tran t_ready when ready_level=0 rise=1
+if t_ready < @READY@
+  meas tran i_listen avg i(vdd) from=@FROM@ to=@TO@
+  let p = -i_listen * v(vdd)[0] * 1e3
+  echo "@FIGURE@ = $&p"
+else
+  echo "power: ready did not rise before the listening window"
+end
+.endc
+.end}]
+}
+
 # ANALOG BLOCKS
 proc power::analog_deck {root header netlist} {
     set cosim [string map [list {$ROOT} $root] [power::slurp [file join $root spice wsq_logic_cosim.sp]]]
@@ -80,22 +102,7 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 venv env 0 0
 
-.control
-set num_threads=1
-save i(vdd) v(vdd) v(ready)
-tran 50p 620n 0 50p
-let ready_level = v(ready) - 0.5 * v(vdd)
-meas tran t_ready when ready_level=0 rise=1
-if t_ready < 530e-9
-  meas tran i_listen avg i(vdd) from=540n to=620n
-  let p = -i_listen * v(vdd)\[0\] * 1e3
-  echo \"p_analog_mw = \$&p\"
-  echo \"t_ready_ns = \$&t_ready\"
-else
-  echo \"power: ready did not rise before the listening window\"
-end
-.endc
-.end
+[power::listening p_analog_mw 540 620]
 "
 }
 
@@ -138,21 +145,7 @@ c_detect detect 0 4f
 c_ready ready 0 4f
 c_cal_err cal_err 0 4f
 
-.control
-set num_threads=1
-save i(vdd) v(vdd) v(ready)
-tran 50p 480n 0 50p
-let ready_level = v(ready) - 0.5 * v(vdd)
-meas tran t_ready when ready_level=0 rise=1
-if t_ready < 410e-9
-  meas tran i_listen avg i(vdd) from=420n to=480n
-  let p = -i_listen * v(vdd)\[0\] * 1e3
-  echo \"p_logic_mw = \$&p\"
-else
-  echo \"power: the logic did not reach ready before its listening window\"
-end
-.endc
-.end
+[power::listening p_logic_mw 420 480]
 "
 }
 

@@ -11,19 +11,21 @@ vss vss 0 0
 ren vdd en 100
 
 * BURSTS
-venv env 0 pwl(0 0 860n 0 861n 0.15 940n 0.15 941n 0
-+ 1040n 0 1041n 0.05 1240n 0.05 1241n 0
-+ 1300n 0 1301n 0.4 1340n 0.4 1341n 0)
+* They start late enough for a calibration that restarts once during the ramp.
+venv env 0 pwl(0 0 1260n 0 1261n 0.15 1340n 0.15 1341n 0
++ 1440n 0 1441n 0.05 1640n 0.05 1641n 0
++ 1700n 0 1701n 0.4 1740n 0.4 1741n 0)
 
 .control
 set num_threads=1
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.bias_ok)
-tran 20p 1420n 0 20p uic
+tran 20p 1820n 0 20p uic
 wrdata supply_ramp.dat v(env) v(detect) v(ready) v(en) v(cal_err)
 let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
-meas tran code_trimmed find bits at=850n
+meas tran code_trimmed find bits at=1250n
 let ok_level = v(xdut.bias_ok) - 0.5 * v(vdd)
 meas tran t_bias_ok when ok_level=0 rise=1
 meas tran vdd_at_bias_ok find v(vdd) at=t_bias_ok
+meas tran t_bias_ok_last when ok_level=0 rise=last
 .endc
 .end

@@ -186,8 +186,8 @@ who read the changed plan by hand.
      - high
      - Four w=2 l=0.25 units in the squarer and two in the replica, with the
        replica exactly half the squarer.
-     - Row sq_rep_sigma (bench ``core_mc``, 30 samples at tt, 28.6 mV on the
-       schematic).
+     - Row sq_rep_sigma (bench ``core_mc``, 30 samples at tt: 28.6 mV on the
+       schematic, 33.3 mV on the extracted core in the CI run of 2026-12-22).
    * - DR-15
      - istr was a difference of unit currents whose mismatch was of the order of
        the difference. Thresholds spread from 74 to 148 mV.

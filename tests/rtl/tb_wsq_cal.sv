@@ -50,6 +50,15 @@ module tb_wsq_cal;
         end
     endtask
 
+    // en low for three cycles, then a full calibration from the rise
+    task automatic recalibrate();
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #0.3 en = 1'b1;
+        wait (ready);
+        #0.2;
+    endtask
+
     task automatic scramble();
         // random register states, as at power-up
         dut.rst_sync = $random(rng);
@@ -136,23 +145,15 @@ module tb_wsq_cal;
         check(cal_err && code == 63, $sformatf("no cal_err for a search that never stopped (code %0d)", code));
 
         // saturated sum
-        en = 1'b0;
-        repeat (3) @(posedge clk);
         burst = 0;
         quiet_code = 60;
         margin = 5'd14;
-        #0.3 en = 1'b1;
-        wait (ready);
-        #0.2;
+        recalibrate();
         check(cal_err && code == 63, "no cal_err for a saturated sum");
 
         // a comparator that never fires leaves the search below the string
-        en = 1'b0;
-        repeat (3) @(posedge clk);
         quiet_code = 0;
-        #0.3 en = 1'b1;
-        wait (ready);
-        #0.2;
+        recalibrate();
         check(cal_err && code == 15, $sformatf("no cal_err for a search that never fired (code %0d)", code));
 
         $display("RESULT seed=%0d failures=%0d unknowns=%0d", seed, failures, unknowns);

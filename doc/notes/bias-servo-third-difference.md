@@ -10,7 +10,10 @@ vb at 0.
 A first version also turned one sum round through an NMOS mirror into the integrator
 node. Its channel-length error alone reversed the sign of the loop above the peak.
 
-Fix so far: both sums land in matched diodes read by an integrator, d is 50 mV, and
-the correction is clamped to 25 mV around the preset, so vb stays within about 30 mV
-of the peak at tt. The real fix needs the units' drains held at M1's drain voltage,
-by cascodes or by a replica of the squarer's diode, and is open.
+A first fix landed both sums in matched diodes read by an integrator, with d at 50 mV
+and the correction clamped to 25 mV around the preset, which held vb within about
+30 mV of the peak at tt only.
+
+Fix: the servo is gone. A replica unit on its own copy of M1's diode is driven to the
+drain voltage of a target diode that carries nine times a mix of the PTAT and V_GS/R
+currents, so no current difference is formed at all.

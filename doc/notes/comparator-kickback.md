@@ -11,6 +11,8 @@ Fix: both gates sit behind 20 kohm of res_high_po with 7 fF of MIM, and a
 half-width device driven by the inverted drain gives the charge back. Kickback
 on sq fell to 4.3 mV at tt and 6.3 mV at ff_hot (budget 3 mV).
 
-Still open: at ss_cold with 0.81 V common mode a single decision after gated
-edges does not finish within the 1 ns high phase, even at 10 mV overdrive. The
-same decision at about 1.0 V takes 0.73 ns.
+At ss_cold with 0.81 V common mode a single decision after gated edges did not
+finish within the 1 ns high phase, even at 10 mV overdrive. The comparator was
+then rebuilt behind PMOS level shifters, without the cancellation devices (note
+*Comparator too slow at the low common mode at ss_cold*), and kickback fell under
+3 mV at every corner.

@@ -19,3 +19,6 @@ The loss without C_d is about 3%, far below the 60% that a fast diode node would
 because the gates of the diode and the mirror (twelve w=4 l=1 devices) already hold
 the node. C_d stays, since it keeps the carrier on the diode node near 20 mV and
 lowers the carrier on sq. Only tt was run.
+
+The core has since been resized, and C_d is now two 8 um by 8 um units on four w=2
+l=0.25 units. C_f is gone, so R_f works into the mirror's gates alone.
