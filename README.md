@@ -54,7 +54,7 @@ The input must be quiet from the rise of `en` until `ready` rises.
 ## Results
 
 The whole-macro figures come from the `signoff run` on signoff/wensquelch.toml in the CI
-run of 2026-12-22 on a clean clone (3725 s on 8 cores, with other runs beside it).
+run of 2026-12-22 on a clean clone (2364 s on 8 cores).
 Every analog block except the core is its schematic, with estimated wire loads. The core (squarer, replica, OTA and booster) is the netlist
 extracted from its layout, capacitance only. The calibration logic runs in Icarus
 through d_cosim. Each whole-macro bench enables the macro, calibrates with the input
@@ -112,7 +112,7 @@ DRC in KLayout and Magic, LVS against spice/wsq_core.sp with netgen, the extract
 two rows of its own on bench `core_step` (the step on `sq` for a 150 mV burst, at least
 120 mV, and the recovery within 50 mV of rest after a 400 mV burst, at most 20 ns), and
 one planted fault (tests/faults/core_drain_via.patch, a via left out under every jog
-to the right, which LVS must catch).In the same CI run it ended in SIGNOFF PASS:
+to the right, which LVS must catch). In the same CI run it ended in SIGNOFF PASS:
 DRC and LVS clean, a step of 148.8, 153.6 and 129.8 mV and a recovery of 11.6, 11.2 and
 10.6 ns at tt, ss_cold and ff_hot on the extracted core, and the fault caught.
 
@@ -120,7 +120,7 @@ DRC and LVS clean, a step of 148.8, 153.6 and 129.8 mV and a recovery of 11.6, 1
 
 `make supply_ramp` ramps the supply from 0 V to the corner's value in 400 ns with `en`
 tied to it, so the logic waits for `bias_ok` and then calibrates in full, and then
-sends the squelch bursts.The run at tt on 2026-12-22 trimmed to code 38, as with the
+sends the squelch bursts. The run at tt on 2026-12-22 trimmed to code 38, as with the
 supply already up, flagged the 150 mV burst in 7.3 ns, ignored the 50 mV burst and
 released in 13.3 ns. On the way up `bias_ok` pulsed high at 0.97 V, before the
 reference ran, and fell again, so the calibration that stood started at its last rise
