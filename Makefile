@@ -117,11 +117,27 @@ test: unit signoff
 unit: rtl
 	tclsh tests/all.tcl
 
+# The configurations run side by side, each into its own log, printed in turn with its
+# time. signoff shares its cores evenly among a configuration's planted faults, and the
+# model bench's three corners under its fault would take two rounds on 8 cores, so the
+# whole macro's configuration is given half as many again as the machine has.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 2 )))
+
 signoff: rtl cells layout
+	@mkdir -p build/ci
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); rm -f build/ci/$$name.*; \
+		jobs=$(SIGNOFF_JOBS); [ $$name = wensquelch ] || jobs=2; \
+		( start=$$(date +%s); $(SIGNOFF) run -j $$jobs $$config > build/ci/$$name.log 2>&1; \
+		  echo $$? > build/ci/$$name.status; echo $$(( $$(date +%s) - start )) > build/ci/$$name.seconds ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/ci/$$name.log; \
+		echo "== $$config: $$(cat build/ci/$$name.seconds) s, exit $$(cat build/ci/$$name.status)"; \
+		[ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -42,9 +42,102 @@ proc model::char_logic {} {
     return [join $lines \n]
 }
 
+# ENVELOPES
+# Bursts of the characterisation run as {ns volts} points, shared with the model's
+# release run.
+proc model::char_envelope {} {
+    return {0 0 380 0 381 0.07 440 0.07 441 0 590 0 591 0.1 650 0.1 651 0
+        800 0 801 0.15 860 0.15 861 0 1010 0 1011 0.4 1050 0.4 1051 0}
+}
+
+proc model::pwl_source {name node points} {
+    set text "$name $node 0 pwl("
+    set pairs {}
+    foreach {time value} $points {
+        lappend pairs "${time}n $value"
+    }
+    return "$text[join $pairs { }])"
+}
+
+# Points of a PWL source in a deck, as {ns volts}. Times take the suffixes p, n and u
+# or none; values are plain volts or carry m.
+proc model::pwl_points {text node} {
+    set lines [split $text \n]
+    set found ""
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase "^\\s*v\\S*\\s+$node\\s+0\\s+pwl\\s*\\((.*)\$" $line -> rest]} {
+            set found $rest
+            while {[string first ) $found] < 0 && [incr index] < [llength $lines]} {
+                set next [lindex $lines $index]
+                if {![regexp {^\s*\+(.*)$} $next -> more]} {
+                    break
+                }
+                append found " $more"
+            }
+            break
+        }
+    }
+    if {$found eq "" || [string first ) $found] < 0} {
+        error "no pwl source on $node"
+    }
+    set words [regexp -all -inline {\S+} [string range $found 0 [expr {[string first ) $found] - 1}]]]
+    if {[llength $words] < 4 || [llength $words] % 2} {
+        error "the pwl on $node has [llength $words] words"
+    }
+    set points {}
+    set last -1.0
+    foreach {time value} $words {
+        set ns [model::number $time 1e9]
+        if {$ns <= $last} {
+            error "the pwl on $node does not advance at $time"
+        }
+        set last $ns
+        lappend points $ns [model::number $value 1.0]
+    }
+    return $points
+}
+
+proc model::number {word scale} {
+    set factors {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $word -> mantissa suffix]} {
+        error "'$word' is not a number"
+    }
+    set factor 1.0
+    if {$suffix ne ""} {
+        set factor [dict get $factors [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $factor * $scale}]
+}
+
+# The same envelope as a SystemVerilog function of time in ns, with the time at which
+# it first leaves zero and the time of its last point.
+proc model::envelope_include {points} {
+    set lines [list "function automatic real wsq_envelope(input real t);"]
+    set start ""
+    foreach {time value} $points {
+        if {$start eq "" && $value > 0} {
+            set start $previous_time
+        }
+        if {[info exists previous_time]} {
+            lappend lines [format "    if (t < %.6g) return %.6g + (%.6g) * (t - %.6g) / %.6g;" \
+                $time $previous_value [expr {$value - $previous_value}] $previous_time [expr {$time - $previous_time}]]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$start eq ""} {
+        error "the envelope never leaves zero"
+    }
+    lappend lines [format "    return %.6g;" $previous_value] "endfunction"
+    lappend lines [format "localparam real RAMP_START_NS = %.6g;" $start]
+    lappend lines [format "localparam real RAMP_END_NS = %.6g;" $previous_time]
+    return "// Written by benches/model.tcl.\n[join $lines \n]\n"
+}
+
 # BLOCKS
-# Quiet from en at 20 ns to 380 ns, then bursts of 70, 100 and 150 mV for 60 ns each,
-# and 400 mV for 40 ns for the recovery.
+# Quiet from en at 20 ns to 380 ns, then bursts of 70, 100 and 150 mV for 60 ns and
+# 400 mV for 40 ns, each 150 ns after the one before so that it starts from rest.
 proc model::char_deck {root header netlist} {
     return "wensquelch model characterisation of the analog blocks
 .include $header
@@ -52,18 +145,18 @@ proc model::char_deck {root header netlist} {
 [deck::top_level $root]
 [model::char_logic]
 .include [file join $root benches macro_fixture.sp]
+.options klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
-venv env 0 pwl(0 0 380n 0 381n 0.07 440n 0.07 441n 0 480n 0 481n 0.1 540n 0.1 541n 0
-+ 580n 0 581n 0.15 640n 0.15 641n 0 680n 0 681n 0.4 720n 0.4 721n 0)
+[model::pwl_source venv env [model::char_envelope]]
 
 .control
 set num_threads=1
-save v(xdut.sq) v(xdut.rep) v(xdut.vth) v(xdut.bias_ok) v(vdd)
-tran 50p 770n 0 50p
+save v(xdut.sq) v(xdut.rep) v(xdut.vth) v(xdut.bias_ok) v(xdut.cmp) v(vdd)
+tran 50p 1100n 0 50p
 let half = v(vdd)\[0\] / 2
 let sq = v(xdut.sq)
 
@@ -105,37 +198,72 @@ let settle_ns = 1e9 * time\[index\] - 20.05
 echo \"settle_ns = \$&settle_ns\"
 
 * STEPS
+* Each base is the 10 ns before its burst, which model::parameters holds to the quiet level.
 meas tran base_70 avg sq from=370n to=380n
 meas tran top_70 avg sq from=420n to=440n
-meas tran base_100 avg sq from=470n to=480n
-meas tran top_100 avg sq from=520n to=540n
-meas tran base_150 avg sq from=570n to=580n
-meas tran top_150 avg sq from=620n to=640n
-meas tran base_400 avg sq from=670n to=680n
-meas tran top_400 avg sq from=700n to=720n
+meas tran base_100 avg sq from=580n to=590n
+meas tran top_100 avg sq from=630n to=650n
+meas tran base_150 avg sq from=790n to=800n
+meas tran top_150 avg sq from=840n to=860n
+meas tran base_400 avg sq from=1000n to=1010n
+meas tran top_400 avg sq from=1030n to=1050n
 let step_70 = top_70 - base_70
 let step_100 = top_100 - base_100
 let step_150 = top_150 - base_150
 let step_400 = top_400 - base_400
+echo \"base_70_v = \$&base_70\"
+echo \"base_100_v = \$&base_100\"
+echo \"base_150_v = \$&base_150\"
+echo \"base_400_v = \$&base_400\"
 echo \"step_70_v = \$&step_70\"
 echo \"step_100_v = \$&step_100\"
 echo \"step_150_v = \$&step_150\"
 echo \"step_400_v = \$&step_400\"
 
-* RISE AND RECOVERY
+* RISE, FALL AND RECOVERY
 let rise_level = base_150 + 0.632 * step_150
 let t_rise = -1
-meas tran t_rise when sq=\$&rise_level rise=1 from=580.5n to=640n
+meas tran t_rise when sq=\$&rise_level rise=1 from=800.5n to=860n
 if t_rise > 0
-  let rise_ns = 1e9 * t_rise - 580.5
+  let rise_ns = 1e9 * t_rise - 800.5
   echo \"rise_ns = \$&rise_ns\"
+end
+let half_level = base_150 + 0.5 * step_150
+let quarter_level = base_150 + 0.25 * step_150
+let t_half = -1
+let t_quarter = -1
+meas tran t_half when sq=\$&half_level fall=1 from=860.5n to=1000n
+meas tran t_quarter when sq=\$&quarter_level fall=1 from=860.5n to=1000n
+if t_half > 0 and t_quarter > t_half
+  let fall_half_ns = 1e9 * t_half - 860.5
+  let fall_quarter_ns = 1e9 * t_quarter - 860.5
+  echo \"fall_half_ns = \$&fall_half_ns\"
+  echo \"fall_quarter_ns = \$&fall_quarter_ns\"
 end
 let back_level = base_400 + 0.05
 let t_back = -1
-meas tran t_back when sq=\$&back_level fall=1 from=720.5n to=770n
+meas tran t_back when sq=\$&back_level fall=1 from=1050.5n to=1100n
 if t_back > 0
-  let recovery_ns = 1e9 * t_back - 720.5
+  let recovery_ns = 1e9 * t_back - 1050.5
   echo \"recovery_ns = \$&recovery_ns\"
+end
+
+* RELEASE
+* The comparator decides every cycle at code 37, as while listening. Each figure is
+* printed only if the comparator fired at the end of its burst.
+meas tran cmp_150 find v(xdut.cmp) at=859n
+meas tran cmp_400 find v(xdut.cmp) at=1049n
+let t_off_150 = -1
+let t_off_400 = -1
+meas tran t_off_150 when v(xdut.cmp)=\$&half fall=1 from=860.5n to=1000n
+meas tran t_off_400 when v(xdut.cmp)=\$&half fall=1 from=1050.5n to=1100n
+if cmp_150 > half and t_off_150 > 0
+  let release_150_ns = 1e9 * t_off_150 - 860.5
+  echo \"release_150_ns = \$&release_150_ns\"
+end
+if cmp_400 > half and t_off_400 > 0
+  let release_400_ns = 1e9 * t_off_400 - 1050.5
+  echo \"release_400_ns = \$&release_400_ns\"
 end
 .endc
 .end
@@ -224,9 +352,15 @@ proc model::ramp_deck {root header netlist} {
 }
 
 # PARAMETERS
-# The step law GAIN ms / (1 + GAIN ms / STEP_MAX) is linear in 1/ms and 1/step, so it is
-# fitted by least squares on the 70, 100 and 150 mV bursts, where the threshold lies.
-proc model::fit_law {amplitudes steps} {
+# The step law GAIN ms / (1 + (GAIN ms / STEP_MAX)^KNEE)^(1/KNEE) makes step^-KNEE linear in
+# ms^-KNEE, so for a given KNEE it is fitted by least squares on the 70, 100 and 150 mV
+# bursts, where the threshold lies. KNEE = 1 is the plain saturating law.
+proc model::law {gain step_max knee ms} {
+    set ideal [expr {$gain * $ms}]
+    return [expr {$ideal / pow(1.0 + pow($ideal / $step_max, $knee), 1.0 / $knee)}]
+}
+
+proc model::fit_law {amplitudes steps {knee 1.0}} {
     set count 0
     set sum_x 0.0
     set sum_y 0.0
@@ -236,8 +370,8 @@ proc model::fit_law {amplitudes steps} {
         if {$step <= 0} {
             error "step of [expr {$step * 1e3}] mV at $amplitude V is not positive"
         }
-        set x [expr {2.0 / ($amplitude * $amplitude)}]
-        set y [expr {1.0 / $step}]
+        set x [expr {pow(2.0 / ($amplitude * $amplitude), $knee)}]
+        set y [expr {pow($step, -$knee)}]
         incr count
         set sum_x [expr {$sum_x + $x}]
         set sum_y [expr {$sum_y + $y}]
@@ -252,41 +386,96 @@ proc model::fit_law {amplitudes steps} {
     if {$slope <= 0} {
         error "the fitted squarer gain is not positive"
     }
-    set gain [expr {1.0 / $slope}]
+    set gain [expr {pow($slope, -1.0 / $knee)}]
     # An intercept at or below zero is a law with no saturation in the fitted range.
-    set step_max [expr {$intercept > 1e-3 ? 1.0 / $intercept : 1e3}]
+    set step_max [expr {$intercept > 1e-9 ? pow($intercept, -1.0 / $knee) : 1e3}]
     return [list $gain $step_max]
 }
 
-# RECOVERY
-# Time for the model's step to fall under 50 mV after a long burst of the given peak,
-# with the mean square averaged over one carrier period as in the model.
-proc model::recovery {gain step_max fall amplitude} {
-    set dt 0.01
-    set ms [expr {$amplitude * $amplitude / 2.0}]
-    set step [expr {$gain * $ms / (1.0 + $gain * $ms / $step_max)}]
-    for {set time 0.0} {$time < 500.0} {set time [expr {$time + $dt}]} {
-        if {$step < 0.05} {
-            return $time
+# KNEE is the one from 1 to 4, in steps of 0.01, whose law meets the 400 mV step best,
+# because the booster compresses a large step harder than the plain law.
+proc model::fit_knee {amplitudes steps large step_large} {
+    set best ""
+    for {set index 100} {$index <= 400} {incr index} {
+        set knee [expr {$index / 100.0}]
+        lassign [model::fit_law $amplitudes $steps $knee] gain step_max
+        set miss [expr {abs([model::law $gain $step_max $knee [expr {$large * $large / 2.0}]] - $step_large)}]
+        if {$best eq "" || $miss < $best} {
+            set best $miss
+            set result [list $gain $step_max $knee]
         }
-        set ms [expr {$ms * (1.0 - $dt / 0.4)}]
-        set target [expr {$gain * $ms / (1.0 + $gain * $ms / $step_max)}]
-        set step [expr {$step + ($target - $step) * $dt / $fall}]
     }
-    error "the model's step does not fall under 50 mV in 500 ns"
+    return $result
 }
 
-# FALL_NS is found by bisection so that the model recovers from the 400 mV burst in
-# the transistors' time.
-proc model::fall_time {gain step_max recovery} {
-    set low 0.01
-    set high 200.0
-    if {[model::recovery $gain $step_max $low 0.4] >= $recovery} {
-        error "the model cannot recover in $recovery ns"
+# FALL
+# After a burst the model's step follows the law (a list of GAIN, STEP_MAX and KNEE)
+# through two lags, LAG_NS and then FALL_NS, with the mean square averaged over one
+# carrier period. model::fall gives the times at which the step of a settled burst of
+# the given peak falls to each fraction of itself, in ns.
+proc model::fall {law lag fall amplitude fractions} {
+    set dt 0.01
+    set ms [expr {$amplitude * $amplitude / 2.0}]
+    set start [model::law {*}$law $ms]
+    set lagged $start
+    set step $start
+    set times {}
+    set pending $fractions
+    for {set time 0.0} {$time < 500.0} {set time [expr {$time + $dt}]} {
+        while {[llength $pending] > 0 && $step <= [lindex $pending 0] * $start} {
+            lappend times $time
+            set pending [lrange $pending 1 end]
+        }
+        if {[llength $pending] == 0} {
+            return $times
+        }
+        set ms [expr {$ms * (1.0 - $dt / 0.4)}]
+        set target [model::law {*}$law $ms]
+        set lagged [expr {$lagged + ($target - $lagged) * $dt / $lag}]
+        set step [expr {$step + ($lagged - $step) * $dt / $fall}]
     }
-    for {set round 0} {$round < 30} {incr round} {
+    error "the model's step does not fall to [lindex $pending 0] of itself in 500 ns"
+}
+
+# LAG_NS and FALL_NS are found by bisection so that the model's 150 mV step falls to half
+# and to a quarter of itself at the transistors' times. For each lag, FALL_NS meets the
+# half time. A longer lag, with FALL_NS shortened to keep that time, reaches a quarter
+# sooner. A tail slower than one lag allows gives the shortest lag.
+proc model::fall_fit {law half quarter} {
+    if {$half <= 0 || $quarter <= $half} {
+        error "fall times $half and $quarter ns are not in order"
+    }
+    set low 0.02
+    set high $half
+    if {[lindex [model::fall $law $low 0.02 0.15 {0.5}] 0] >= $half} {
+        error "the model cannot fall to half in $half ns"
+    }
+    for {set round 0} {$round < 24} {incr round} {
+        set lag [expr {($low + $high) / 2.0}]
+        set fall [model::fall_for_half $law $lag $half]
+        if {$fall eq "" || [lindex [model::fall $law $lag $fall 0.15 {0.5 0.25}] 1] < $quarter} {
+            set high $lag
+        } else {
+            set low $lag
+        }
+    }
+    set fall [model::fall_for_half $law $low $half]
+    if {$fall eq ""} {
+        error "no FALL_NS meets $half ns to half"
+    }
+    return [list $low $fall]
+}
+
+# FALL_NS that meets the half time with this lag, or "" if the lag alone is too slow.
+proc model::fall_for_half {law lag half} {
+    set low 0.02
+    set high 200.0
+    if {[lindex [model::fall $law $lag $low 0.15 {0.5}] 0] >= $half} {
+        return ""
+    }
+    for {set round 0} {$round < 24} {incr round} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[model::recovery $gain $step_max $middle 0.4] < $recovery} {
+        if {[lindex [model::fall $law $lag $middle 0.15 {0.5}] 0] < $half} {
             set low $middle
         } else {
             set high $middle
@@ -297,14 +486,18 @@ proc model::fall_time {gain step_max recovery} {
 
 proc model::parameters {char comp} {
     foreach name {vth_low_v vth_high_v rep_v rest_search_v vth_search_v rest_listen_v vth_listen_v bias_ok_ns settle_ns
-                  step_70_v step_100_v step_150_v step_400_v rise_ns recovery_ns} {
+                  base_70_v base_100_v base_150_v base_400_v step_70_v step_100_v step_150_v step_400_v
+                  rise_ns fall_half_ns fall_quarter_ns} {
         set value($name) [deck::figure $char $name]
     }
     foreach name {comp_offset_v comp_delay_ns} {
         set value($name) [deck::figure $comp $name]
     }
-    lassign [model::fit_law {0.07 0.1 0.15} \
-        [list $value(step_70_v) $value(step_100_v) $value(step_150_v)]] gain step_max
+    model::at_rest [list $value(base_70_v) $value(base_100_v) $value(base_150_v) $value(base_400_v)] \
+        $value(rest_listen_v)
+    set law [model::fit_knee {0.07 0.1 0.15} \
+        [list $value(step_70_v) $value(step_100_v) $value(step_150_v)] 0.4 $value(step_400_v)]
+    lassign $law gain step_max knee
     if {$value(step_400_v) <= 0.05} {
         error "the 400 mV step is under 50 mV"
     }
@@ -312,11 +505,14 @@ proc model::parameters {char comp} {
     if {$lsb <= 0} {
         error "the string is not monotonic from code 0 to 63"
     }
+    lassign [model::fall_fit $law $value(fall_half_ns) $value(fall_quarter_ns)] lag fall
     return [dict create \
         GAIN $gain \
         STEP_MAX $step_max \
-        RISE_NS [expr {max($value(rise_ns) - 0.4, 0.1)}] \
-        FALL_NS [model::fall_time $gain $step_max $value(recovery_ns)] \
+        KNEE $knee \
+        RISE_NS [expr {max($value(rise_ns) - 0.4 - $lag, 0.1)}] \
+        LAG_NS $lag \
+        FALL_NS $fall \
         REP_V $value(rep_v) \
         REST_V [expr {$value(rest_search_v) - $value(rep_v)}] \
         KICK_V [expr {$value(rest_listen_v) - $value(vth_listen_v) - $value(rest_search_v) + $value(vth_search_v)}] \
@@ -328,6 +524,15 @@ proc model::parameters {char comp} {
         BIAS_OK_NS $value(bias_ok_ns)]
 }
 
+# Every step is read from rest: its base within 2 mV of the quiet level while listening.
+proc model::at_rest {bases rest} {
+    foreach base $bases {
+        if {abs($base - $rest) > 2e-3} {
+            error [format "a burst starts %.1f mV off the quiet level" [expr {1e3 * ($base - $rest)}]]
+        }
+    }
+}
+
 proc model::parameter_file {parameters} {
     set lines {}
     dict for {name value} $parameters {
@@ -336,15 +541,29 @@ proc model::parameter_file {parameters} {
     return "// Written by benches/model.tcl from the block runs at corner $::env(SIGNOFF_CORNER).\n[join $lines ,\n]\n"
 }
 
-# MODEL RUN
-proc model::run_model {root dir} {
-    set binary [file join $dir model_ramp.vvp]
-    exec iverilog -g2012 -I $dir -o $binary -s model_ramp \
-        [file join $root model wensquelch_model.sv] [file join $root benches model_ramp.sv] \
+# MODEL RUNS
+proc model::run_model {root dir bench} {
+    set binary [file join $dir $bench.vvp]
+    exec iverilog -g2012 -I $dir -o $binary -s $bench \
+        [file join $root model wensquelch_model.sv] [file join $root benches $bench.sv] \
         [file join $root rtl wsq_clkgate.sv] [file join $root rtl wsq_cal.sv]
     set output [exec vvp -n $binary]
-    deck::spit [file join $dir model_ramp.log] $output
+    deck::spit [file join $dir $bench.log] $output
     return $output
+}
+
+# RELEASE
+# Model against transistors after the 150 and 400 mV bursts, the larger difference.
+proc model::release_error {transistors model} {
+    set worst ""
+    foreach amplitude {150 400} {
+        set difference [expr {abs([deck::figure $model release_${amplitude}_model_ns]
+                                  - [deck::figure $transistors release_${amplitude}_ns])}]
+        if {$worst eq "" || $difference > $worst} {
+            set worst $difference
+        }
+    }
+    return $worst
 }
 
 proc model::main {} {
@@ -364,9 +583,14 @@ proc model::main {} {
 
     set parameters [model::parameters $char $comp]
     deck::spit [file join $dir model_params.svh] [model::parameter_file $parameters]
-    set output [model::run_model $root $dir]
+    set vth_text [deck::slurp [file join $root benches vth.sp]]
+    deck::spit [file join $dir ramp_envelope.svh] [model::envelope_include [model::pwl_points $vth_text env]]
+    deck::spit [file join $dir release_envelope.svh] [model::envelope_include [model::char_envelope]]
+
+    set output [model::run_model $root $dir model_ramp]
     set vth_model [deck::figure $output vth_model_mv]
     set code_model [deck::figure $output code_model]
+    set release [model::run_model $root $dir model_release]
 
     set ramp_deck [file join $dir vth.sp]
     deck::spit $ramp_deck [model::ramp_deck $root $header $netlist]
@@ -380,6 +604,11 @@ proc model::main {} {
     foreach amplitude {70 100 150 400} {
         puts [format "step_%d_mv = %.6g" $amplitude [expr {1e3 * [deck::figure $char step_${amplitude}_v]}]]
     }
+    foreach amplitude {150 400} {
+        puts [format "release_%d_ns = %.6g" $amplitude [deck::figure $char release_${amplitude}_ns]]
+        puts [format "release_%d_model_ns = %.6g" $amplitude [deck::figure $release release_${amplitude}_model_ns]]
+    }
+    puts [format "release_err_ns = %.6g" [model::release_error $char $release]]
     puts [format "code_model = %d" [expr {round($code_model)}]]
     puts [format "code_transistors = %d" [expr {round($code_transistors)}]]
     puts [format "vth_model_mv = %.6g" $vth_model]

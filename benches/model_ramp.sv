@@ -41,18 +41,15 @@ module model_ramp;
     end
 
     // RAMP
-    // Peak at the pin from 50 mV at 540 ns, rising 0.6 mV/ns on a 2.5 GHz carrier. The
-    // transistor run stops at 140 mV (690 ns), and this one goes on to 400 mV, so that
-    // a model far off still gives a figure.
+    // The envelope of the transistor threshold run, point for point from its deck.
+`include "ramp_envelope.svh"
+
     initial begin
         in = 0.0;
         envelope = 0.0;
         forever begin
             #0.01;
-            if ($realtime >= 540.0 && $realtime < 1123.0)
-                envelope = 0.05 + 0.09 * ($realtime - 540.0) / 150.0;
-            else
-                envelope = 0.0;
+            envelope = wsq_envelope($realtime);
             in = envelope * $sin(2.0 * 3.14159265358979 * 2.5 * $realtime);
         end
     end
@@ -66,7 +63,7 @@ module model_ramp;
 
     initial begin
         @(posedge detect);
-        if (ready_at < 0.0 || $realtime < 540.0)
+        if (ready_at < 0.0 || $realtime < RAMP_START_NS + 5.0)
             $display("model_ramp: detect rose at %.3f ns before the ramp", $realtime);
         else
             $display("vth_model_mv = %.4f", envelope * 1e3);
@@ -77,7 +74,7 @@ module model_ramp;
     end
 
     initial begin
-        #1200;
+        #(RAMP_END_NS);
         $display("model_ramp: detect never rose");
         $finish;
     end

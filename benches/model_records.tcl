@@ -54,8 +54,10 @@ proc records::corner {root run out corner} {
     set kick [expr {1e3 * [records::parameter $params KICK_V]}]
     set gain [records::parameter $params GAIN]
     set step_max [records::parameter $params STEP_MAX]
+    set knee [records::parameter $params KNEE]
     set ms [expr {0.05 * 0.05 / 2.0}]
-    set step [expr {1e3 * $gain * $ms / (1.0 + $gain * $ms / $step_max)}]
+    set ideal [expr {$gain * $ms}]
+    set step [expr {1e3 * $ideal / pow(1.0 + pow($ideal / $step_max, $knee), 1.0 / $knee)}]
     set threshold [expr {13 * $lsb - $kick}]
     set rates [false_detect::rates $noise $threshold $step]
     append text \n [format "estimate: sigma %.3f mV, threshold %.1f mV above quiet sq, 50 mV step %.1f mV" \

@@ -6,8 +6,10 @@ module wensquelch_model #(
     // SQUARER AND BOOSTER
     parameter real GAIN = 18.07,          // step on sq per V^2 of mean square at the pin
     parameter real STEP_MAX = 0.490,      // V, where the booster's falling input resistance stops the step
+    parameter real KNEE = 1.0,            // sharpness of that stop
     parameter real RISE_NS = 5.09,       // sq rise
-    parameter real FALL_NS = 4.74,       // sq recovery with the booster
+    parameter real LAG_NS = 1.0,         // diode node and mirror, ahead of the output pole
+    parameter real FALL_NS = 4.74,       // sq fall with the booster
 
     // REPLICA AND SERVO
     parameter real REP_V = 0.891,         // quiet rep
@@ -46,6 +48,7 @@ module wensquelch_model #(
     real vth;
     real rep;
     real mean_square;
+    real lagged;
     real step;
     real enabled_at;
     logic bias_ok;
@@ -56,7 +59,7 @@ module wensquelch_model #(
     // SQUARER LAW
     // The step follows the mean square at the pin and saturates at STEP_MAX.
     function automatic real squarer_step(input real ms);
-        return GAIN * ms / (1.0 + GAIN * ms / STEP_MAX);
+        return GAIN * ms / (1.0 + (GAIN * ms / STEP_MAX) ** KNEE) ** (1.0 / KNEE);
     endfunction
 
     // QUIET LEVEL
@@ -82,14 +85,15 @@ module wensquelch_model #(
 
     // ANALOG STATE
     // Advanced every STEP_NS. The mean square is averaged over one carrier period
-    // (AVERAGE_NS), and the step follows the law of it over RISE_NS going up and
-    // FALL_NS coming down. Once ready is up the comparator decides every cycle, and its
+    // (AVERAGE_NS), its law passes a lag of LAG_NS, and the step follows that over
+    // RISE_NS going up and FALL_NS coming down. Once ready is up the comparator decides every cycle, and its
     // kickback moves sq against vth by KICK_V.
     localparam real AVERAGE_NS = 0.4;
 
     initial begin
         bias_ok = 1'b0;
         mean_square = 0.0;
+        lagged = 0.0;
         step = 0.0;
         rep = 0.0;
         sq = 0.0;
@@ -99,10 +103,11 @@ module wensquelch_model #(
             bias_ok = en && $realtime - enabled_at >= BIAS_OK_NS;
             rep = en ? settling($realtime - enabled_at, REP_V) : 0.0;
             mean_square = mean_square + (in * in - mean_square) * STEP_NS / AVERAGE_NS;
-            if (squarer_step(mean_square) >= step)
-                step = step + (squarer_step(mean_square) - step) * STEP_NS / RISE_NS;
+            lagged = lagged + (squarer_step(mean_square) - lagged) * STEP_NS / LAG_NS;
+            if (lagged >= step)
+                step = step + (lagged - step) * STEP_NS / RISE_NS;
             else
-                step = step + (squarer_step(mean_square) - step) * STEP_NS / FALL_NS;
+                step = step + (lagged - step) * STEP_NS / FALL_NS;
             sq = (en ? settling($realtime - enabled_at, REP_V + REST_V + OFFSET_MV * 1e-3) : 0.0)
                  + (ready ? KICK_V : 0.0) + step;
             vth = threshold(code, rep);

@@ -225,8 +225,8 @@ proc plots::main {argv} {
         foreach amplitude $amplitudes {
             lappend step_rows [format "%s %d %.2f" $corner $amplitude [plots::figure $log step_${amplitude}_mv]]
         }
-        lappend law_rows [format "%s %.6g %.6g" $corner \
-            [plots::figure $log param_gain] [plots::figure $log param_step_max]]
+        lappend law_rows [format "%s %.6g %.6g %.6g" $corner \
+            [plots::figure $log param_gain] [plots::figure $log param_step_max] [plots::figure $log param_knee]]
     }
 
     file mkdir $data
@@ -240,7 +240,7 @@ proc plots::main {argv} {
     plots::write [file join $data step.dat] [plots::relative [file join $spec model] $root] \
         "corner amplitude_mv step_mv" $step_rows
     plots::write [file join $data law.dat] [plots::relative [file join $spec model] $root] \
-        "corner gain_per_v step_max_v" $law_rows
+        "corner gain_per_v step_max_v knee" $law_rows
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
