@@ -135,6 +135,25 @@ proc model::envelope_include {points} {
     return "// Written by benches/model.tcl.\n[join $lines \n]\n"
 }
 
+# TIME STEPS
+# Free steps while the input is quiet, and 50 ps at most inside each window of the list
+# (ns pairs). ngspice reads nostepsizelimit again at every resume, and a stop condition
+# stays until it is deleted. With XSPICE devices present ngspice lowers trtol to 1, and
+# xtrtol=3 in the deck sets it back up.
+proc model::stepping {stop windows} {
+    set lines [list "set nostepsizelimit" "stop when time > [lindex $windows 0]n" "tran 50p ${stop}n"]
+    set bounded 1
+    foreach edge [lrange $windows 1 end] {
+        lappend lines [expr {$bounded ? "unset nostepsizelimit" : "set nostepsizelimit"}] "delete all"
+        if {$edge < $stop} {
+            lappend lines "stop when time > ${edge}n"
+        }
+        lappend lines resume
+        set bounded [expr {!$bounded}]
+    }
+    return [join $lines \n]
+}
+
 # BLOCKS
 # Quiet from en at 20 ns to 380 ns, then bursts of 70, 100 and 150 mV for 60 ns and
 # 400 mV for 40 ns, each 150 ns after the one before so that it starts from rest.
@@ -145,7 +164,7 @@ proc model::char_deck {root header netlist} {
 [deck::top_level $root]
 [model::char_logic]
 .include [file join $root benches macro_fixture.sp]
-.options klu
+.options klu xtrtol=3
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -156,7 +175,7 @@ ren en_src en 100
 .control
 set num_threads=1
 save v(xdut.sq) v(xdut.rep) v(xdut.vth) v(xdut.bias_ok) v(xdut.cmp) v(vdd)
-tran 50p 1100n 0 50p
+[model::stepping 1100 {365 455 575 665 785 890 995 1100}]
 let half = v(vdd)\[0\] / 2
 let sq = v(xdut.sq)
 
