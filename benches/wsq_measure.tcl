@@ -1,8 +1,22 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/wsq_measure.tcl squelch|vth|supply_ramp FILE
-# FILE is ngspice wrdata output of v(env) v(detect) v(ready) v(en) v(cal_err).
+# FILE is ngspice wrdata output of v(env) v(detect) v(ready) v(en) v(cal_err), and
+# v(xdut.sq) after them in a squelch record.
 
-namespace eval wsq {}
+namespace eval wsq {
+    variable rest_band 2e-3         ;# sq at a burst's start against its quiet level
+    variable quiet_window 20e-9     ;# quiet level, averaged before the first burst
+    variable rest_window 4e-9       ;# two clock periods, so comparator kickback averages out
+    variable rest_lead 1e-9         ;# window ends this far before a burst's half-peak start
+    variable ramp_start_window 10e-9
+    variable notes {}
+}
+
+# Why a figure was withheld, for stderr
+proc wsq::note {text} {
+    variable notes
+    lappend notes $text
+}
 
 # READING
 # wrdata writes a time column before every vector, and all share one time base.
@@ -84,6 +98,26 @@ proc wsq::value_at {times values at} {
         set previous $value
     }
     return $previous
+}
+
+# Time-weighted mean over a window, trapezoids between the samples.
+proc wsq::mean_between {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        error [format "no samples from %.4g to %.4g s" $from $to]
+    }
+    set area 0.0
+    set previous_time $from
+    set previous [wsq::value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} continue
+        if {$time >= $to} break
+        set area [expr {$area + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous $value
+    }
+    set last [wsq::value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($last + $previous) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
 }
 
 proc wsq::max_of {values} {
@@ -184,10 +218,58 @@ proc wsq::count_edges {edges direction from to} {
     return $count
 }
 
+# A logic signal at one level from one time to another, neither edge between
+proc wsq::held {times values level from to high} {
+    set at_start [expr {[wsq::value_at $times $values $from] >= $level}]
+    if {$at_start != $high} {
+        return 0
+    }
+    return [expr {[llength [wsq::crossings_between $times $values $level $from $to]] == 0}]
+}
+
+proc wsq::crossings_between {times values level from to} {
+    set result {}
+    foreach {at kind} [wsq::crossings $times $values $level] {
+        if {$at > $from && $at <= $to} {
+            lappend result $at $kind
+        }
+    }
+    return $result
+}
+
+# REST
+# Quiet level of sq before the first burst, and each burst's offset from it.
+proc wsq::quiet_level {times sq bursts} {
+    variable quiet_window
+    variable rest_lead
+    set first [lindex $bursts 0 0]
+    return [wsq::mean_between $times $sq [expr {$first - $rest_lead - $quiet_window}] [expr {$first - $rest_lead}]]
+}
+
+proc wsq::rest_offset {times sq quiet start} {
+    variable rest_window
+    variable rest_lead
+    set level [wsq::mean_between $times $sq [expr {$start - $rest_lead - $rest_window}] [expr {$start - $rest_lead}]]
+    return [expr {$level - $quiet}]
+}
+
+# A burst that starts with sq off its quiet level gives no figure.
+proc wsq::from_rest {times sq quiet burst} {
+    variable rest_band
+    lassign $burst start - peak
+    set offset [wsq::rest_offset $times $sq $quiet $start]
+    if {abs($offset) > $rest_band} {
+        wsq::note [format "the %.0f mV burst at %.1f ns starts with sq %.2f mV off its quiet level, outside %.1f mV" \
+            [expr {$peak * 1e3}] [expr {$start * 1e9}] [expr {$offset * 1e3}] [expr {$rest_band * 1e3}]]
+        return 0
+    }
+    return 1
+}
+
 # RECORD
 # The waves, their logic level and the ready and detect edges of one record.
-proc wsq::record {path} {
-    set wave [wsq::read_wave $path]
+proc wsq::record {path {names {env detect ready en cal_err}}} {
+    set wave [wsq::read_wave $path $names]
     set times [dict get $wave time]
     set logic_level [expr {[wsq::max_of [dict get $wave en]] / 2.0}]
     if {$logic_level < 0.4} {
@@ -200,18 +282,23 @@ proc wsq::record {path} {
 }
 
 # SQUELCH FIGURES
-# Returns a dict of the figures that could be measured; absent ones are not given.
+# Returns a dict of the figures that could be measured; absent ones are not given, and
+# wsq::notes says why.
 proc wsq::squelch {path} {
-    set record [wsq::record $path]
+    variable notes
+    set notes {}
+    set record [wsq::record $path {env detect ready en cal_err sq}]
     array set wave [dict get $record signals]
     dict with record {}
     set en_edges [wsq::crossings $times $wave(en) $logic_level]
 
     set bursts [wsq::bursts $times $wave(env)]
     set bursts150 [wsq::bursts_near $bursts 0.15]
+    set burst50 [wsq::pick_burst $bursts 0.05]
+    set burst400 [wsq::pick_burst $bursts 0.40]
     lassign [lindex $bursts150 0] start150 end150
-    lassign [wsq::pick_burst $bursts 0.05] start50 end50
-    lassign [wsq::pick_burst $bursts 0.40] start400 end400
+    lassign $burst50 start50 end50
+    lassign $burst400 start400 end400
 
     set t_en [wsq::first_edge $en_edges rise 0 $end_time]
     set t_ready [wsq::first_edge $ready_edges rise 0 $end_time]
@@ -221,6 +308,21 @@ proc wsq::squelch {path} {
 
     set figures [dict create]
     set ok 1
+
+    # sq at rest when each burst starts
+    set quiet [wsq::quiet_level $times $wave(sq) $bursts]
+    set worst_offset 0.0
+    foreach burst $bursts {
+        set offset [wsq::rest_offset $times $wave(sq) $quiet [lindex $burst 0]]
+        if {abs($offset) > abs($worst_offset)} {
+            set worst_offset $offset
+        }
+        set rested([lindex $burst 0]) [wsq::from_rest $times $wave(sq) $quiet $burst]
+        if {!$rested([lindex $burst 0])} {
+            set ok 0
+        }
+    }
+    dict set figures rest_offset_mv [expr {$worst_offset * 1e3}]
 
     # calibration done before the first burst, without error
     if {$t_ready eq "" || $t_ready > $start150} {
@@ -243,13 +345,19 @@ proc wsq::squelch {path} {
     # 150 mV: every burst flagged within 10 ns, the slowest one reported. The
     # bursts start at different phases of the clock. The first is held to its end.
     set t_detect ""
+    set flagged 1
+    set timed 1
     foreach burst $bursts150 {
         lassign $burst start end
         set rise [wsq::first_edge $detect_edges rise $start $end]
         if {$rise eq "" || [wsq::value_at $times $wave(detect) $start] >= $logic_level} {
-            set ok 0
-            set t_detect ""
-            break
+            wsq::note [format "the 150 mV burst at %.1f ns is not flagged" [expr {$start * 1e9}]]
+            set flagged 0
+            continue
+        }
+        if {!$rested($start)} {
+            set timed 0
+            continue
         }
         set delay [expr {($rise - $start) * 1e9}]
         if {$t_detect eq "" || $delay > $t_detect} {
@@ -259,26 +367,51 @@ proc wsq::squelch {path} {
             set ok 0
         }
     }
-    if {$t_detect ne ""} {
+    if {!$flagged} {
+        set ok 0
+    }
+    if {$flagged && $timed && $t_detect ne ""} {
         dict set figures t_detect_ns $t_detect
         if {$t_detect > 10.0} {
             set ok 0
         }
     }
 
-    # 50 mV: no assertion while it lasts, nor 10 ns after
-    set false_detects [wsq::count_edges $detect_edges rise $start50 [expr {$end50 + 10e-9}]]
-    if {[wsq::value_at $times $wave(detect) $start50] >= $logic_level} {
-        incr false_detects
+    # 50 mV: no assertion while it lasts, nor 10 ns after, counted only while the
+    # macro is shown to listen
+    set listen_end [expr {$end50 + 10e-9}]
+    set listening 1
+    if {![wsq::held $times $wave(ready) $logic_level $start50 $listen_end 1]} {
+        wsq::note "ready is not high through the 50 mV burst"
+        set listening 0
     }
-    dict set figures false_detects $false_detects
-    if {$false_detects != 0} {
+    if {![wsq::held $times $wave(cal_err) $logic_level $start50 $listen_end 0]} {
+        wsq::note "cal_err is not low through the 50 mV burst"
+        set listening 0
+    }
+    if {!$flagged} {
+        wsq::note "the 150 mV bursts were not all flagged, so the 50 mV burst proves nothing"
+        set listening 0
+    }
+    if {!$rested($start50)} {
+        set listening 0
+    }
+    if {$listening} {
+        set false_detects [wsq::count_edges $detect_edges rise $start50 $listen_end]
+        if {[wsq::value_at $times $wave(detect) $start50] >= $logic_level} {
+            incr false_detects
+        }
+        dict set figures false_detects $false_detects
+        if {$false_detects != 0} {
+            set ok 0
+        }
+    } else {
         set ok 0
     }
 
     # 400 mV: release after the burst ends
     set rise400 [wsq::first_edge $detect_edges rise $start400 $end400]
-    if {$rise400 ne ""} {
+    if {$rise400 ne "" && $rested($start400)} {
         set fall400 [wsq::first_edge $detect_edges fall $end400 $end_time]
         if {$fall400 ne "" && [wsq::count_edges $detect_edges fall $rise400 $end400] == 0} {
             dict set figures t_release_ns [expr {($fall400 - $end400) * 1e9}]
@@ -294,8 +427,12 @@ proc wsq::squelch {path} {
 }
 
 # THRESHOLD
-# Envelope amplitude at the first assertion of detect during a rising ramp, in mV.
+# Envelope amplitude at the first assertion of detect during a rising ramp, in mV. A
+# sample whose detect is already up at the ramp's start, or rises within
+# ramp_start_window of it, has a threshold under the ramp's first level and gives no
+# value, and so does one whose cal_err is high.
 proc wsq::vth {path} {
+    variable ramp_start_window
     set record [wsq::record $path]
     array set wave [dict get $record signals]
     dict with record {}
@@ -310,6 +447,9 @@ proc wsq::vth {path} {
     if {$t_ready eq "" || $t_ready > $ramp_start} {
         error "ready is not up when the ramp starts"
     }
+    if {![wsq::held $times $wave(cal_err) $logic_level $t_ready $end_time 0]} {
+        error "cal_err is high after ready"
+    }
     if {[wsq::count_edges $detect_edges rise $t_ready $ramp_start] > 0
             || [wsq::value_at $times $wave(detect) $t_ready] >= $logic_level} {
         error "detect fires before the ramp"
@@ -317,6 +457,9 @@ proc wsq::vth {path} {
     set rise [wsq::first_edge $detect_edges rise $ramp_start $end_time]
     if {$rise eq ""} {
         error "detect never rises during the ramp"
+    }
+    if {$rise - $ramp_start <= $ramp_start_window} {
+        error [format "detect rises %.2f ns after the ramp's start" [expr {($rise - $ramp_start) * 1e9}]]
     }
     return [dict create vth_in_mv [expr {[wsq::value_at $times $wave(env) $rise] * 1e3}]]
 }
@@ -340,6 +483,9 @@ proc wsq::main {argv} {
     set figures [wsq::figures $mode $path]
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
+    }
+    foreach text $wsq::notes {
+        puts stderr "wsq_measure: $text"
     }
 }
 

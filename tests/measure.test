@@ -4,8 +4,8 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches wsq_measure.tcl]
 
-# Cases are breakpoint tables (time in ns, then env, detect, ready, en, cal_err);
-# this turns one into the wrdata layout that the benches write.
+# Cases are breakpoint tables (time in ns, then env, detect, ready, en, cal_err, and sq
+# in a squelch case); this turns one into the wrdata layout that the benches write.
 proc wrdata_of {case} {
     set channel [open [file join $::here cases $case.txt] r]
     set lines [split [read $channel] \n]
@@ -14,9 +14,12 @@ proc wrdata_of {case} {
     set out [open $path w]
     foreach line $lines {
         if {[string match #* $line] || [string trim $line] eq ""} continue
-        lassign $line time env detect ready en cal_err
-        set seconds [expr {$time * 1e-9}]
-        puts $out "$seconds $env $seconds $detect $seconds $ready $seconds $en $seconds $cal_err"
+        set seconds [expr {[lindex $line 0] * 1e-9}]
+        set fields {}
+        foreach value [lrange $line 1 end] {
+            lappend fields $seconds $value
+        }
+        puts $out [join $fields " "]
     }
     close $out
     return $path
@@ -79,16 +82,97 @@ test squelch-phases-2 {the slowest burst wins when it comes first} -body {
 
 test squelch-phases-3 {a 150 mV burst that is never flagged fails and gives no detect time} -body {
     set figures [wsq::squelch [wrdata_of squelch_phase_missed]]
-    list [dict exists $figures t_detect_ns] [dict get $figures ok] [dict exists $figures t_valid_ns]
-} -result {0 0 0}
+    list [dict exists $figures t_detect_ns] [dict get $figures ok] [dict exists $figures t_valid_ns] \
+        [dict exists $figures false_detects]
+} -result {0 0 0 0}
+
+# BURSTS FROM REST
+test rest-1 {bursts on the bench timeline, each from rest} -body {
+    set figures [wsq::squelch [wrdata_of squelch_rest]]
+    list [near [dict get $figures t_detect_ns] 8.0 0.01] \
+        [near [dict get $figures t_release_ns] 12.5 0.01] \
+        [near [dict get $figures t_valid_ns] 380.0 0.01] \
+        [near [dict get $figures rest_offset_mv] 0.0 0.001] \
+        [dict get $figures false_detects] [dict get $figures ok] $wsq::notes
+} -result {1 1 1 1 0 1 {}}
+
+test rest-2 {a 150 mV burst on a tail above rest gives no detect time} -body {
+    set figures [wsq::squelch [wrdata_of squelch_tail_high]]
+    list [near [dict get $figures rest_offset_mv] 3.5 0.01] [dict exists $figures t_detect_ns] \
+        [dict get $figures ok] [dict exists $figures t_valid_ns] \
+        [dict get $figures false_detects] [near [dict get $figures t_release_ns] 12.5 0.01] $wsq::notes
+} -result {1 0 0 0 0 1 {{the 150 mV burst at 901.5 ns starts with sq 3.50 mV off its quiet level, outside 2.0 mV}}}
+
+test rest-3 {a burst below rest is refused too, and the worst offset keeps its sign} -body {
+    set figures [wsq::squelch [wrdata_of squelch_tail_low]]
+    list [near [dict get $figures rest_offset_mv] -3.5 0.01] [dict exists $figures t_detect_ns] \
+        [dict get $figures ok] [llength $wsq::notes] [string match {*731.0 ns*-3.50 mV*} $wsq::notes]
+} -result {1 0 0 1 1}
+
+test rest-4 {a 50 mV burst on a tail gives no false detect count} -body {
+    set figures [wsq::squelch [wrdata_of squelch_tail_50]]
+    list [dict exists $figures false_detects] [near [dict get $figures t_detect_ns] 8.0 0.01] \
+        [dict get $figures ok] [near [dict get $figures rest_offset_mv] 2.5 0.01]
+} -result {0 1 0 1}
+
+test rest-5 {a 400 mV burst on a tail gives no release time} -body {
+    set figures [wsq::squelch [wrdata_of squelch_tail_400]]
+    list [dict exists $figures t_release_ns] [dict get $figures false_detects] \
+        [dict get $figures ok] [near [dict get $figures rest_offset_mv] -2.5 0.01]
+} -result {0 0 0 1}
+
+test rest-6 {the quiet level is the mean over its window} -body {
+    set times {0 10e-9 20e-9 30e-9 40e-9}
+    set sq {0.9 0.9 0.91 0.91 0.9}
+    list [near [wsq::mean_between $times $sq 10e-9 30e-9] 0.9075 1e-9] \
+        [near [wsq::mean_between $times $sq 20e-9 30e-9] 0.91 1e-9]
+} -result {1 1}
+
+test rest-7 {a quiet window before the record starts fails} -body {
+    wsq::mean_between {0 10e-9} {0.9 0.9} -5e-9 5e-9
+} -returnCodes error -match glob -result {no samples from*}
+
+# LISTENING
+test listen-1 {no ready: the 50 mV burst is not counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_no_ready]]
+    list [dict exists $figures false_detects] [dict exists $figures t_detect_ns] [dict get $figures ok] \
+        [expr {"ready is not high through the 50 mV burst" in $wsq::notes}]
+} -result {0 0 0 1}
+
+test listen-2 {cal_err rising during the 50 mV burst: not counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_cal_err]]
+    list [dict exists $figures false_detects] [near [dict get $figures t_detect_ns] 8.0 0.01] \
+        [dict get $figures ok] $wsq::notes
+} -result {0 1 0 {{cal_err is not low through the 50 mV burst}}}
+
+test listen-3 {ready falling during the 50 mV burst: not counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_ready_drop]]
+    list [dict exists $figures false_detects] [dict get $figures ok] $wsq::notes
+} -result {0 0 {{ready is not high through the 50 mV burst}}}
+
+test listen-4 {150 mV bursts missed: the 50 mV burst is not counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_deaf]]
+    list [dict exists $figures false_detects] [dict exists $figures t_detect_ns] [dict get $figures ok] \
+        [lindex $wsq::notes end]
+} -result {0 0 0 {the 150 mV bursts were not all flagged, so the 50 mV burst proves nothing}}
+
+test listen-5 {a listening macro that fires in the 50 mV burst is counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_listen_false]]
+    list [dict get $figures false_detects] [dict get $figures ok] [dict exists $figures t_valid_ns]
+} -result {1 0 0}
 
 test squelch-6 {a missing record fails} -body {
     wsq::squelch [file join $here cases no_such.dat]
 } -returnCodes error -match glob -result {cannot read*}
 
 test squelch-7 {a garbled record fails} -body {
-    wsq::squelch [file join $here cases garbled.dat]
+    wsq::squelch [file join $here cases garbled_squelch.dat]
 } -returnCodes error -match glob -result {*not a number*}
+
+# The record gained sq, so a record of the five older vectors is refused.
+test squelch-9 {a record without sq fails} -body {
+    wsq::squelch [file join $here cases garbled.dat]
+} -returnCodes error -result {line 1 has 10 fields, not 12}
 
 test squelch-8 {a record cut short fails} -body {
     set path [makeFile "0 0 0 0 0 0 0 0 0 0\n1e-9 0 1e-9 0 1e-9" short.dat]
@@ -109,11 +193,49 @@ test vth-3 {a missing record fails} -body {
     wsq::vth [file join $here cases no_such.dat]
 } -returnCodes error -match glob -result {cannot read*}
 
+test vth-4 {a ramp from 20 mV as the bench runs it} -body {
+    set figures [wsq::vth [wrdata_of vth_ramp20]]
+    near [dict get $figures vth_in_mv] 95.0 0.05
+} -result 1
+
+test vth-5 {a detect that rises at the ramp's start gives no value} -body {
+    wsq::vth [wrdata_of vth_start]
+} -returnCodes error -result {detect rises 5.50 ns after the ramp's start}
+
+test vth-6 {a detect that rises just past the ramp's start gives its value} -body {
+    set figures [wsq::vth [wrdata_of vth_past_start]]
+    near [dict get $figures vth_in_mv] 42.0 0.05
+} -result 1
+
+test vth-7 {cal_err high with ready gives no value} -body {
+    wsq::vth [wrdata_of vth_cal_err]
+} -returnCodes error -result {cal_err is high after ready}
+
+test vth-8 {cal_err rising during the ramp gives no value} -body {
+    wsq::vth [wrdata_of vth_cal_err_late]
+} -returnCodes error -result {cal_err is high after ready}
+
+test vth-9 {a garbled record fails} -body {
+    wsq::vth [file join $here cases garbled.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
 # COMMAND LINE
 test main-1 {the command prints name = value lines} -body {
     set path [wrdata_of squelch_ok]
     exec tclsh [file join $here .. benches wsq_measure.tcl] squelch $path
 } -match glob -result {*t_detect_ns = 5.95*ok = 1*}
+
+test main-3 {a withheld figure is explained on stderr, and the command exits zero} -body {
+    set path [wrdata_of squelch_deaf]
+    set code [catch {exec tclsh [file join $here .. benches wsq_measure.tcl] squelch $path 2>@1} output]
+    list $code [string match {*false_detects =*} $output] \
+        [string match {*wsq_measure: the 150 mV bursts were not all flagged*} $output]
+} -result {0 0 1}
+
+test main-4 {a sample whose detect rises at the ramp's start makes the command fail} -body {
+    set path [wrdata_of vth_start]
+    catch {exec tclsh [file join $here .. benches wsq_measure.tcl] vth $path} output
+} -result 1
 
 test main-2 {the command exits non-zero on a missing record} -body {
     catch {exec tclsh [file join $here .. benches wsq_measure.tcl] squelch [file join $here cases no_such.dat]}
