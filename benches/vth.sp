@@ -10,18 +10,31 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 
 * RAMP
-* Peak at the pin rising 0.6 mV/ns, slow against the squarer's response. It starts
-* 40 ns after ready at the slowest corner.
-venv env 0 pwl(0 0 539n 0 540n 0.05 690n 0.14 691n 0)
+* Peak at the pin from 20 mV at 525 ns, 40 ns after ready at the slowest corner, so a
+* threshold under 50 mV shows as one. It reaches 50 mV at 540 ns and from there rises
+* 0.6 mV/ns, slow against the squarer's response, to 125 mV at 665 ns.
+venv env 0 pwl(0 0 524n 0 525n 0.02 540n 0.05 665n 0.125 666n 0)
+
+* ngspice lowers trtol to 1 when XSPICE devices are present, which here took 1.5 times
+* the time points and 9 times the rejected ones for the same threshold. Seven is its
+* default.
+.options klu xtrtol=7
 
 .control
 set num_threads=1
-* Steps of 50 ps at most. The threshold at tt came out within 0.01 mV of a run at 20 ps,
-* and 100 ps moved it by 1.2 mV.
+* Free steps while the input is quiet, then 50 ps at most from just before the ramp.
+* ngspice reads nostepsizelimit again at resume. The threshold came out within 0.02 mV
+* of a run at 50 ps throughout at tt and ss_cold, which was itself within 0.01 mV of
+* one at 20 ps at tt; 100 ps moved it by 1.2 mV.
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 50p 700n 0 50p
+set nostepsizelimit
+stop when time > 523n
+tran 50p 670n
+unset nostepsizelimit
+delete all
+resume
 wrdata vth.dat v(env) v(detect) v(ready) v(en) v(cal_err)
 let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
-meas tran code_trimmed find bits at=535n
+meas tran code_trimmed find bits at=520n
 .endc
 .end
