@@ -3,10 +3,10 @@ set output 'doc/squelch_tt.png'
 data = 'doc/plots/data/squelch_tt.dat'
 vdd = 1.8  # tt supply
 
-set multiplot title 'Squelch testbench at tt: calibration, 150 mV bursts, 50 mV for 200 ns, 400 mV'
+set multiplot title 'Squelch testbench at tt: calibration, then from rest 150 mV bursts, 50 mV for 200 ns, 400 mV'
 set lmargin at screen 0.11
 set rmargin at screen 0.97
-set xrange [0:1200]
+set xrange [0:1680]
 set xtics 100 format ''
 set grid xtics ytics lc rgb '#e4e4e4'
 set key top left horizontal samplen 2

@@ -1,0 +1,82 @@
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+ren en_src en 100
+
+* BURSTS
+* Peak at the pin, with 1 ns envelope edges. Each burst starts at least 150 ns after
+* the one before has ended, so that sq is back at rest. The first 150 mV burst is held
+* for 60 ns. Three short ones follow, 0.5, 1 and 1.5 ns later in the clock period,
+* because the detect time depends on where the threshold crossing falls between
+* comparator edges.
+venv env 0 pwl(0 0 520n 0 521n 0.15 580n 0.15 581n 0
++ 730.5n 0 731.5n 0.15 750.5n 0.15 751.5n 0
++ 901n 0 902n 0.15 921n 0.15 922n 0
++ 1071.5n 0 1072.5n 0.15 1091.5n 0.15 1092.5n 0
++ 1242n 0 1243n 0.05 1442n 0.05 1443n 0
++ 1592n 0 1593n 0.4 1632n 0.4 1633n 0)
+
+* ngspice lowers trtol to 1 when XSPICE devices are present. Seven is its default.
+.options klu xtrtol=7
+
+.control
+set num_threads=1
+save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(in) v(xdut.sq) v(xdut.vth)
+
+* Free steps while the input is quiet, and 20 ps at most from 10 ns before each burst
+* to 15 ns after it, and to the end after the 400 mV burst. ngspice reads
+* nostepsizelimit again at every resume, and a stop condition stays until deleted.
+set nostepsizelimit
+stop when time > 510n
+tran 20p 1680n
+unset nostepsizelimit
+delete all
+stop when time > 600n
+resume
+set nostepsizelimit
+delete all
+stop when time > 720n
+resume
+unset nostepsizelimit
+delete all
+stop when time > 767n
+resume
+set nostepsizelimit
+delete all
+stop when time > 891n
+resume
+unset nostepsizelimit
+delete all
+stop when time > 937n
+resume
+set nostepsizelimit
+delete all
+stop when time > 1061n
+resume
+unset nostepsizelimit
+delete all
+stop when time > 1108n
+resume
+set nostepsizelimit
+delete all
+stop when time > 1232n
+resume
+unset nostepsizelimit
+delete all
+stop when time > 1460n
+resume
+set nostepsizelimit
+delete all
+stop when time > 1582n
+resume
+unset nostepsizelimit
+delete all
+resume
+
+wrdata squelch.dat v(env) v(detect) v(ready) v(en) v(cal_err) v(xdut.sq)
+* for the datasheet's plot
+wrdata squelch_plot.dat v(in) v(xdut.sq) v(xdut.vth) v(detect) v(ready)
+let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
+meas tran code_trimmed find bits at=510n
+.endc

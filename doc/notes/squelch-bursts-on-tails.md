@@ -1,0 +1,10 @@
+# Squelch bursts on the tail of the one before
+
+The squelch bench sent its second, third and fourth 150 mV bursts 30 to 35 ns after the
+one before had ended. sq was still 8 to 12 mV above rest when they started, against a
+margin of about 65 mV, so detect_time could read one comparator edge early.
+
+Fix: every burst starts at least 150 ns after the previous one has ended. The
+measurement takes the quiet level of sq over 20 ns before the first burst, and refuses
+every burst whose sq, averaged over the two clock periods before it, is more than 2 mV
+off that level. A refused burst gives no figure, so the row fails as missing.
