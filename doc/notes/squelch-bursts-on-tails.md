@@ -8,3 +8,7 @@ Fix: every burst starts at least 150 ns after the previous one has ended. The
 measurement takes the quiet level of sq over 20 ns before the first burst, and refuses
 every burst whose sq, averaged over the two clock periods before it, is more than 2 mV
 off that level. A refused burst gives no figure, so the row fails as missing.
+
+The run grew from 1200 to 1680 ns, which took 16.7 minutes of one core at tt with 20 ps
+steps throughout. With free steps between the bursts, as in the vth bench, it takes
+5.5 minutes, and detect, release and valid time moved by 0.01 ns or less.
