@@ -17,8 +17,9 @@ venv env 0 pwl(0 0 520n 0 521n 0.15 580n 0.15 581n 0
 + 1242n 0 1243n 0.05 1442n 0.05 1443n 0
 + 1592n 0 1593n 0.4 1632n 0.4 1633n 0)
 
-* ngspice lowers trtol to 1 when XSPICE devices are present. Seven is its default.
-.options klu xtrtol=7
+* ngspice lowers trtol to 1 when XSPICE devices are present. 3 is the value that held
+* the threshold bench's trim on a marginal mismatch sample.
+.options klu xtrtol=3
 
 .control
 set num_threads=1

@@ -15,17 +15,19 @@ ren en_src en 100
 * 0.6 mV/ns, slow against the squarer's response, to 125 mV at 665 ns.
 venv env 0 pwl(0 0 524n 0 525n 0.02 540n 0.05 665n 0.125 666n 0)
 
-* ngspice lowers trtol to 1 when XSPICE devices are present, which here took 1.5 times
-* the time points and 9 times the rejected ones for the same threshold. Seven is its
-* default.
-.options klu xtrtol=7
+* ngspice lowers trtol to 1 when XSPICE devices are present, which with free steps
+* took 1.5 times the time points of trtol 7 and rejected many, so the run gained little.
+* At 7, its default, a mismatch sample whose last search decision was marginal trimmed
+* one code lower than with 50 ps steps throughout, and at 3 it did not.
+.options klu xtrtol=3
 
 .control
 set num_threads=1
 * Free steps while the input is quiet, then 50 ps at most from just before the ramp.
-* ngspice reads nostepsizelimit again at resume. The threshold came out within 0.02 mV
-* of a run at 50 ps throughout at tt and ss_cold, which was itself within 0.01 mV of
-* one at 20 ps at tt; 100 ps moved it by 1.2 mV.
+* ngspice reads nostepsizelimit again at resume, and a stop condition stays until
+* deleted. The threshold came out within 0.02 mV of a run at 50 ps throughout at tt and
+* ss_cold, which was itself within 0.01 mV of one at 20 ps at tt; 100 ps moved it by
+* 1.2 mV.
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 set nostepsizelimit
 stop when time > 523n

@@ -47,8 +47,18 @@ proc wsq::read_wave {path {names {env detect ready en cal_err}}} {
             }
         }
         set time [lindex $fields 0]
-        if {$rows > 0 && $time <= [lindex $wave(time) end]} {
-            error "time does not increase at line [expr {$rows + 1}]"
+        incr rows
+        # Steps shorter than the printed digits repeat a time stamp; the later sample stands.
+        if {[llength $wave(time)] > 0 && $time == [lindex $wave(time) end]} {
+            set column 1
+            foreach name $names {
+                lset wave($name) end [lindex $fields $column]
+                incr column 2
+            }
+            continue
+        }
+        if {[llength $wave(time)] > 0 && $time < [lindex $wave(time) end]} {
+            error "time does not increase at line $rows"
         }
         lappend wave(time) $time
         set column 1
@@ -56,10 +66,9 @@ proc wsq::read_wave {path {names {env detect ready en cal_err}}} {
             lappend wave($name) [lindex $fields $column]
             incr column 2
         }
-        incr rows
     }
-    if {$rows < 2} {
-        error "$path holds $rows samples"
+    if {[llength $wave(time)] < 2} {
+        error "$path holds [llength $wave(time)] samples"
     }
     return [array get wave]
 }

@@ -179,6 +179,18 @@ test squelch-8 {a record cut short fails} -body {
     wsq::squelch $path
 } -returnCodes error -match glob -result {*fields*}
 
+# READING
+test read-1 {a repeated time stamp keeps the later sample} -body {
+    set path [makeFile "0 0.1\n1e-9 0.2\n1e-9 0.3\n2e-9 0.4" repeated.dat]
+    set wave [wsq::read_wave $path {env}]
+    list [dict get $wave time] [dict get $wave env]
+} -result {{0 1e-9 2e-9} {0.1 0.3 0.4}}
+
+test read-2 {time that goes back fails} -body {
+    set path [makeFile "0 0.1\n2e-9 0.2\n1e-9 0.3" backwards.dat]
+    wsq::read_wave $path {env}
+} -returnCodes error -result {time does not increase at line 3}
+
 # THRESHOLD
 test vth-1 {envelope amplitude at the first assertion} -body {
     set figures [wsq::vth [wrdata_of vth_ramp]]

@@ -10,8 +10,18 @@ the co-simulation's bridges), so the truncation error control rejected about one
 in six in the quiet part.
 
 Fix: the transient runs with the loose bound of a fiftieth of the run
-(`nostepsizelimit`) until 523 ns, stops, and resumes with the bound of 50 ps, since ngspice sets the bound again at resume. The
-stop condition must be deleted before the resume, or the run stops again at once.
-`xtrtol=7` restores trtol. With KLU as well, a sample takes 1.6 to 1.7 minutes of one
-core through signoff sim at tt and ss_cold, and the threshold moved by 0.005 mV at tt
-and 0.015 mV at ss_cold against the run at 50 ps throughout.
+(`nostepsizelimit`) until 523 ns, stops, and resumes with the bound of 50 ps, since
+ngspice sets the bound again at resume. The stop condition must be deleted before the
+resume, or the run stops again at once. `xtrtol=3` raises trtol again, and KLU solves
+the matrix. A sample takes 1.6 to 1.8 minutes of one core through signoff sim at tt
+and ss_cold, and the threshold moved by -0.006 mV at tt and +0.019 mV at ss_cold
+against the run at 50 ps throughout, with the same code.
+
+`xtrtol=7` ran about as fast, but on two mismatch samples run by hand (seeds 7 and 13
+at tt) it read the threshold one comparator edge later than the 50 ps run (1.19 mV on
+this ramp), and on seed 7 the last search decision went the other way, one code lower.
+At 3 both samples matched the 50 ps run within 0.02 mV and trimmed the same code.
+
+The reading itself is quantised by the comparator's 2 ns period, 1.2 mV at 0.6 mV/ns.
+On seed 7 a run at 20 ps throughout read 101.52 mV against 100.33 mV at 50 ps, so a
+sample whose crossing falls near a comparator edge can move by one edge with the step.
