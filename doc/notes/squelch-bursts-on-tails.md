@@ -10,5 +10,7 @@ every burst whose sq, averaged over the two clock periods before it, is more tha
 off that level. A refused burst gives no figure, so the row fails as missing.
 
 The run grew from 1200 to 1680 ns, which took 16.7 minutes of one core at tt with 20 ps
-steps throughout. With free steps between the bursts, as in the vth bench, it takes
-5.5 minutes, and detect, release and valid time moved by 0.01 ns or less.
+steps throughout. With free steps between the bursts and the solver settings of the
+vth bench it takes 9.2 minutes, and detect, release and valid time moved by 0.01 ns or
+less. With trtol at 7 it took 5.5 minutes and held the same figures at tt, but that
+setting moved the trim of a marginal mismatch sample in the vth bench.
