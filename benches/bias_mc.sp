@@ -10,12 +10,13 @@ ven ensrc 0 {vdd}
 ren ensrc en 100
 
 * MACRO ANALOG
-xbias en vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
+xbias en en_int vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
 xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
 xdac top rep bottom vth vss vss vdd vss vdd vss vdd vss wsq_dac
 rin in 0 50
 cvth vth 0 20f
 cok bias_ok 0 5f
+cen_int en_int 0 15f
 
 * G'M PEAK REFERENCE
 * Four M1 units, each its own instance and so its own draw, swept at M1's drain voltage.

@@ -8,7 +8,7 @@
 + detect ready code0 code1 code2 code3 code4 code5 cal_err vdd vss
 
 * ANALOG BLOCKS
-xbias en vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
+xbias en en_int vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
 xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
 xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd vss wsq_dac
 xcomp sq vth clk cmp_en cmp_clr cmp vdd vss wsq_comp
@@ -26,10 +26,11 @@ cclk clk vss 15f
 ccmp cmp vss 6f
 ccmp_en cmp_en vss 6f
 ccmp_clr cmp_clr vss 6f
+cen_int en_int vss 15f
 
 * CALIBRATION LOGIC
 * The bench includes one view of wsq_logic: spice/wsq_logic_cosim.sp (Icarus through
 * d_cosim) or the synthesised kit cells written by flow/logic_cells.tcl.
-xlogic clk en bias_ok margin0 margin1 margin2 margin3 margin4 cmp
+xlogic clk en_int bias_ok margin0 margin1 margin2 margin3 margin4 cmp
 + code0 code1 code2 code3 code4 code5 cmp_en cmp_clr detect ready cal_err vdd vss wsq_logic
 .ends wensquelch
