@@ -1,0 +1,33 @@
+* wensquelch en pulses while listening: one at the filter's edge and one of 100 ns, each followed by a 150 mV burst
+.include ../spice/wensquelch.sp
+.include ../spice/wsq_logic_cosim.sp
+.include macro_fixture.sp
+
+* PULSE WIDTHS
+* w_edge sits on the en filter's edge at tt (between 4.3 and 4.6 ns on the bias alone)
+.param w_edge=4.5n w_long=100n
+.param t_first=600n t_second=1340n
+
+* SUPPLY AND ENABLE
+* en rises at 20 ns. Each pulse has 100 ps edges at the 100 ohm driver.
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd}
++ {t_first} {vdd} {t_first+0.1n} 0 {t_first+0.1n+w_edge} 0 {t_first+0.2n+w_edge} {vdd}
++ {t_second} {vdd} {t_second+0.1n} 0 {t_second+0.1n+w_long} 0 {t_second+0.2n+w_long} {vdd})
+ren en_src en 100
+
+* BURSTS
+* Each 150 mV burst comes after the slowest corner's recalibration would have ended,
+* at least 500 ns after the pulse before it.
+venv env 0 pwl(0 0 1150n 0 1151n 0.15 1180n 0.15 1181n 0
++ 1990n 0 1991n 0.15 2020n 0.15 2021n 0)
+
+.control
+set num_threads=1
+save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 20p 2040n 0 40p
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
+wrdata en_pulse.dat v(env) v(detect) v(ready) v(en) v(cal_err) code
+.endc
+.end
