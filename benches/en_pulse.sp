@@ -6,7 +6,7 @@
 * PULSE WIDTHS
 * w_edge sits on the en filter's edge at tt (between 4.3 and 4.6 ns on the bias alone)
 .param w_edge=4.5n w_long=100n
-.param t_first=600n t_second=1340n
+.param t_first=540n t_second=1120n
 
 * SUPPLY AND ENABLE
 * en rises at 20 ns. Each pulse has 100 ps edges at the 100 ohm driver.
@@ -19,14 +19,14 @@ ren en_src en 100
 
 * BURSTS
 * Each 150 mV burst comes after the slowest corner's recalibration would have ended,
-* at least 500 ns after the pulse before it.
-venv env 0 pwl(0 0 1150n 0 1151n 0.15 1180n 0.15 1181n 0
-+ 1990n 0 1991n 0.15 2020n 0.15 2021n 0)
+* about 520 ns after the pulse before it.
+venv env 0 pwl(0 0 1070n 0 1071n 0.15 1100n 0.15 1101n 0
++ 1740n 0 1741n 0.15 1770n 0.15 1771n 0)
 
 .control
 set num_threads=1
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20p 2040n 0 40p
+tran 20p 1790n 0 40p
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
 wrdata en_pulse.dat v(env) v(detect) v(ready) v(en) v(cal_err) code
 .endc

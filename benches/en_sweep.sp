@@ -8,16 +8,16 @@
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}
 vss vss 0 0
-ven en_src 0 pwl(0 0 20n 0 20.1n {vdd} 600n {vdd} 600.1n 0 {600.1n+w} 0 {600.2n+w} {vdd})
+ven en_src 0 pwl(0 0 20n 0 20.1n {vdd} 540n {vdd} 540.1n 0 {540.1n+w} 0 {540.2n+w} {vdd})
 ren en_src en 100
 
 * BURST
-venv env 0 pwl(0 0 1150n 0 1151n 0.15 1180n 0.15 1181n 0)
+venv env 0 pwl(0 0 1070n 0 1071n 0.15 1100n 0.15 1101n 0)
 
 .control
 set num_threads=1
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20p 1200n 0 40p
+tran 20p 1110n 0 40p
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
 wrdata en_pulse.dat v(env) v(detect) v(ready) v(en) v(cal_err) code
 .endc
