@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/wsq_clkgate.sv rtl/wsq_cal.sv rtl/wsq_logic.sv
 
-.PHONY: all rtl cells layout plots squelch power supply_ramp crossings blocks test unit signoff clean
+.PHONY: all rtl cells layout plots squelch power supply_ramp en_pulse crossings blocks test unit signoff clean
 
 all: squelch
 
@@ -80,6 +80,14 @@ power: rtl cells layout
 # About 1.4 us of the whole macro, too long for CI; the result is recorded in the README.
 supply_ramp: rtl layout
 	$(SIGNOFF) sim signoff/wensquelch.toml supply_ramp --corner $(CORNER) --out build/supply_ramp-$(CORNER)
+
+# EN PULSE ACROSS THE FILTER'S EDGE
+# One en pulse of each width while listening, then a 150 mV burst, at every corner;
+# outside CI, about 10 minutes of one core a run. Each run prints its outcome.
+EN_WIDTHS ?= 3n,4n,4.5n,5n,6n
+EN_CORNERS ?= tt,ss_cold,ff_hot
+en_pulse: rtl layout
+	$(SIGNOFF) sim signoff/wensquelch.toml en_sweep --corner $(EN_CORNERS) --at w=$(EN_WIDTHS) -j 2 --out build/en_pulse
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench and the threshold at the corners that benches/crossings.toml
