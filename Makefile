@@ -82,12 +82,16 @@ supply_ramp: rtl layout
 	$(SIGNOFF) sim signoff/wensquelch.toml supply_ramp --corner $(CORNER) --out build/supply_ramp-$(CORNER)
 
 # EN PULSE ACROSS THE FILTER'S EDGE
-# One en pulse of each width while listening, then a 150 mV burst, at every corner;
-# outside CI, about 10 minutes of one core a run. Each run prints its outcome.
-EN_WIDTHS ?= 3n,4n,4.5n,5n,6n
-EN_CORNERS ?= tt,ss_cold,ff_hot
+# One en pulse of each width while listening, then a 150 mV burst; outside CI, about
+# 10 minutes of one core a run. The widths straddle each corner's edge, which the bias
+# alone puts at 4.5 to 4.6 ns at tt, 7 to 7.5 ns at ss_cold and 3.2 to 3.3 ns at ff_hot.
+EN_CORNERS ?= tt ss_cold ff_hot
+EN_WIDTHS_tt ?= 3n,4.5n,4.55n,4.6n,6n
+EN_WIDTHS_ss_cold ?= 5n,7n,7.25n,7.5n,10n
+EN_WIDTHS_ff_hot ?= 2n,3.2n,3.25n,3.3n,5n
 en_pulse: rtl layout
-	$(SIGNOFF) sim signoff/wensquelch.toml en_sweep --corner $(EN_CORNERS) --at w=$(EN_WIDTHS) -j 2 --out build/en_pulse
+	$(foreach corner,$(EN_CORNERS),$(SIGNOFF) sim signoff/wensquelch.toml en_sweep --corner $(corner) \
+		--at w=$(EN_WIDTHS_$(corner)) -j 2 --out build/en_pulse/$(corner) &&) true
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench and the threshold at the corners that benches/crossings.toml
