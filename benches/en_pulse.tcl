@@ -143,11 +143,10 @@ proc enp::figures {path} {
         if {$outcome eq ""} {
             incr partial
             set ok 0
-        } else {
-            dict set figures outcome$index $outcome
         }
 
-        # the burst, flagged within the limit from a listening macro
+        # the burst, flagged within the limit from a listening macro; the outcome is
+        # printed only then, because a dead macro also leaves ready and code alone
         set listening [expr {[wsq::value_at $times $ready $start] >= $level
             && [wsq::value_at $times $cal_err $start] < $level
             && [wsq::value_at $times $detect $start] < $level}]
@@ -160,6 +159,9 @@ proc enp::figures {path} {
             }
             if {$delay <= $detect_limit} {
                 incr flagged
+                if {$outcome ne ""} {
+                    dict set figures outcome$index $outcome
+                }
             } else {
                 set ok 0
             }

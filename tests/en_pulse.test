@@ -66,17 +66,17 @@ test en-pulse-5 {a code that moves while ready stays high is a partial restart} 
 } -result {0 1 0}
 
 # BURSTS
-test en-pulse-6 {a burst never flagged fails and withholds the count of partial restarts} -body {
+test en-pulse-6 {a burst never flagged fails and withholds its outcome and the count of partial restarts} -body {
     set figures [enp::figures [pulse_record en_pulse_missed]]
-    list [dict get $figures outcome2] [dict exists $figures detect2_ns] \
+    list [dict get $figures outcome1] [dict exists $figures outcome2] [dict exists $figures detect2_ns] \
         [dict exists $figures partial_restarts] [dict get $figures ok]
-} -result {1 0 0 0}
+} -result {0 0 0 0 0}
 
 test en-pulse-7 {a burst flagged after 12.5 ns fails} -body {
     set figures [enp::figures [pulse_record en_pulse_slow]]
-    list [near [dict get $figures t_detect_ns] 12.5 0.01] [dict exists $figures partial_restarts] \
-        [dict get $figures ok]
-} -result {1 0 0}
+    list [near [dict get $figures t_detect_ns] 12.5 0.01] [dict exists $figures outcome1] \
+        [dict get $figures outcome2] [dict exists $figures partial_restarts] [dict get $figures ok]
+} -result {1 0 1 0 0}
 
 # INPUT
 test en-pulse-8 {a missing record fails} -body {
