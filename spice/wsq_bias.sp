@@ -54,7 +54,7 @@ xdsn2 discharged enrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * PTAT CORE
 * Weak-inversion delta-V_GS over R_p, about 1 uA a finger. Copies of pg and pv are
 * whole fingers of their own diodes, so every weight below is a finger count. The pg
-* fingers are l=1 to halve the gate load, which set the core's settling after en.
+* fingers are l=1 to halve the gate load, which set the core's settling after en_int rises.
 xpa1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa2 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpa3 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,7 +96,7 @@ xsinje sinj en_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * M_r sits deep in weak inversion on one PTAT finger, so its V_GS falls fast enough with
 * temperature to cancel the rise of R_v. M_s puts that V_GS across R_v, about 1 uA a pv
 * finger. C_y sets the dominant pole of the local loop. vy is set high while en_int is low
-* and M_s is cut off by en, so the cell starts at once without drawing current in
+* and M_s is cut off by en_int, so the cell starts at once without drawing current in
 * power-down.
 xvr1 vy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr1 vy vx vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
@@ -277,8 +277,8 @@ xsupn supply_ok trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xsupp supply_ok trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * DELAYS
-* en_pre ends the preset about 70 ns after en, once the reference has settled at
-* ss_cold. en_late lets bias_ok rise about 60 ns after en.
+* en_pre ends the preset about 70 ns after en_int, once the reference has settled at
+* ss_cold. en_late lets bias_ok rise about 60 ns after en_int.
 xdpr en_int enp vss sky130_fd_pr__res_high_po w=0.35 l=450
 xcdpr enp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdp1n enpb enp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
