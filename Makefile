@@ -83,12 +83,13 @@ supply_ramp: rtl layout
 
 # EN PULSE ACROSS THE FILTER'S EDGE
 # One en pulse of each width while listening, then a 150 mV burst; outside CI, about
-# 10 minutes of one core a run. The widths straddle each corner's edge, which the bias
-# alone puts at 4.5 to 4.6 ns at tt, 7 to 7.5 ns at ss_cold and 3.2 to 3.3 ns at ff_hot.
+# 10 minutes of one core a run. The widths straddle each corner's edge: w of 4.8 to 5 ns
+# at tt in the macro, and 7 to 7.5 ns at ss_cold and 3.2 to 3.3 ns at ff_hot on the bias
+# alone. The pulse at the pin is w plus 0.1 ns.
 EN_CORNERS ?= tt ss_cold ff_hot
-EN_WIDTHS_tt ?= 3n,4.5n,4.55n,4.6n,6n
-EN_WIDTHS_ss_cold ?= 5n,7n,7.25n,7.5n,10n
-EN_WIDTHS_ff_hot ?= 2n,3.2n,3.25n,3.3n,5n
+EN_WIDTHS_tt ?= 3n,4.8n,4.9n,5n,6n
+EN_WIDTHS_ss_cold ?= 5n,7n,7.5n,8n,10n
+EN_WIDTHS_ff_hot ?= 2n,3.2n,3.3n,3.5n,5n
 en_pulse: rtl layout
 	$(foreach corner,$(EN_CORNERS),$(SIGNOFF) sim signoff/wensquelch.toml en_sweep --corner $(corner) \
 		--at w=$(EN_WIDTHS_$(corner)) -j 2 --out build/en_pulse/$(corner) &&) true

@@ -2,8 +2,8 @@
 
 * ENABLE FILTER
 * R_f C_f of about 4 ns ahead of a Schmitt trigger, so a low pulse on the pin shorter
-* than 4.5 ns at tt never reaches the trigger's low threshold (3.2 ns at ff_hot, 7 ns at
-* ss_cold). That covers supply bounce and crosstalk on a chip-level enable, and adds only
+* than about 5 ns at tt never reaches the trigger's low threshold (3.3 ns at ff_hot and
+* 7 ns at ss_cold). That covers supply bounce and crosstalk on a chip-level enable, and adds only
 * about 8 ns to the time from en to ready. The pin sees a resistor into a capacitor, so
 * it draws no static current.
 xrf en enf vss sky130_fd_pr__res_high_po w=0.35 l=18

@@ -16,7 +16,10 @@ bias alone at tt, a pulse of 4.3 ns at the pin was ignored, and one of 4.6 ns he
 `en_int` low for 3.8 ns, left 0.1 mV on the delay capacitors, and `bias_ok` rose
 again 62 ns after `en_int`, as after a long pulse.
 
-On the bias alone the pulse at which `en_int` first falls lies between 4.5 and 4.6 ns at
-tt, 7 and 7.5 ns at ss_cold and 3.2 and 3.3 ns at ff_hot, mostly from the spread of R_f
-C_f. The bias then drew 3.5 nA from vdd with `en` low against 2.7 nA before, and the
-same 117 uA with `en` high (tt, transient).
+Widths below are at the pin, 0.1 ns more than the source's flat bottom. On the bias
+alone `en_int` first falls for a pulse between 4.6 and 4.7 ns at tt, 7.1 and 7.6 ns at
+ss_cold and 3.3 and 3.4 ns at ff_hot, mostly from the spread of R_f C_f. In the whole
+macro at tt (bench en_sweep, extracted core) the edge lies between 4.9 and 5.1 ns, and
+every width from 3.1 to 6.1 ns was either ignored or gave a full recalibration. The bias
+drew 3.5 nA from vdd with `en` low against 2.7 nA before, and the same 117 uA with `en`
+high (tt, transient).
