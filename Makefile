@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/wsq_clkgate.sv rtl/wsq_cal.sv rtl/wsq_logic.sv
 
-.PHONY: all rtl cells layout plots squelch power supply_ramp crossings blocks test unit signoff clean
+.PHONY: all rtl cells layout plots squelch power supply_ramp en_pulse crossings blocks test unit signoff clean
 
 all: squelch
 
@@ -80,6 +80,19 @@ power: rtl cells layout
 # About 1.4 us of the whole macro, too long for CI; the result is recorded in the README.
 supply_ramp: rtl layout
 	$(SIGNOFF) sim signoff/wensquelch.toml supply_ramp --corner $(CORNER) --out build/supply_ramp-$(CORNER)
+
+# EN PULSE ACROSS THE FILTER'S EDGE
+# One en pulse of each width while listening, then a 150 mV burst; outside CI, about
+# 10 minutes of one core a run. The widths straddle each corner's edge: w of 4.8 to 5 ns
+# at tt in the macro, and 7 to 7.5 ns at ss_cold and 3.2 to 3.3 ns at ff_hot on the bias
+# alone. The pulse at the pin is w plus 0.1 ns.
+EN_CORNERS ?= tt ss_cold ff_hot
+EN_WIDTHS_tt ?= 3n,4.8n,4.9n,5n,6n
+EN_WIDTHS_ss_cold ?= 5n,7n,7.5n,8n,10n
+EN_WIDTHS_ff_hot ?= 2n,3.2n,3.3n,3.5n,5n
+en_pulse: rtl layout
+	$(foreach corner,$(EN_CORNERS),$(SIGNOFF) sim signoff/wensquelch.toml en_sweep --corner $(corner) \
+		--at w=$(EN_WIDTHS_$(corner)) -j 2 --out build/en_pulse/$(corner) &&) true
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench and the threshold at the corners that benches/crossings.toml
