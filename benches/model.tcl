@@ -110,6 +110,27 @@ proc model::number {word scale} {
     return [expr {$mantissa * $factor * $scale}]
 }
 
+# The model's ramp goes on past the transistors' peak at the slope of its last rise, up
+# to top volts, so that a model far off still gives a figure.
+proc model::extend_ramp {points top} {
+    set peak 0
+    for {set index 3} {$index < [llength $points]} {incr index 2} {
+        if {[lindex $points $index] > [lindex $points [expr {2 * $peak + 1}]]} {
+            set peak [expr {($index - 1) / 2}]
+        }
+    }
+    if {$peak == 0} {
+        error "the ramp never rises"
+    }
+    lassign [lrange $points [expr {2 * $peak - 2}] [expr {2 * $peak + 1}]] time_before value_before time_peak value_peak
+    set slope [expr {($value_peak - $value_before) / ($time_peak - $time_before)}]
+    if {$slope <= 0 || $top <= $value_peak} {
+        return [lrange $points 0 [expr {2 * $peak + 1}]]
+    }
+    return [concat [lrange $points 0 [expr {2 * $peak + 1}]] \
+        [list [expr {$time_peak + ($top - $value_peak) / $slope}] $top [expr {$time_peak + ($top - $value_peak) / $slope + 1.0}] 0.0]]
+}
+
 # The same envelope as a SystemVerilog function of time in ns, with the time at which
 # it first leaves zero and the time of its last point.
 proc model::envelope_include {points} {
@@ -603,7 +624,8 @@ proc model::main {} {
     set parameters [model::parameters $char $comp]
     deck::spit [file join $dir model_params.svh] [model::parameter_file $parameters]
     set vth_text [deck::slurp [file join $root benches vth.sp]]
-    deck::spit [file join $dir ramp_envelope.svh] [model::envelope_include [model::pwl_points $vth_text env]]
+    deck::spit [file join $dir ramp_envelope.svh] \
+        [model::envelope_include [model::extend_ramp [model::pwl_points $vth_text env] 0.4]]
     deck::spit [file join $dir release_envelope.svh] [model::envelope_include [model::char_envelope]]
 
     set output [model::run_model $root $dir model_ramp]

@@ -35,6 +35,14 @@ test model-envelope-zero {an envelope that never leaves zero fails} -body {
     model::envelope_include {0 0 100 0}
 } -returnCodes error -result {the envelope never leaves zero}
 
+test model-ramp-extend {the ramp goes on at its last slope to the top} -body {
+    model::extend_ramp {0 0 524 0 525 0.02 540 0.05 690 0.14 691 0} 0.4
+} -result {0 0 524 0 525 0.02 540 0.05 690 0.14 1123.3333333333333 0.4 1124.3333333333333 0.0}
+
+test model-ramp-flat {a ramp that never rises fails} -body {
+    model::extend_ramp {0 0 100 0} 0.4
+} -returnCodes error -result {the ramp never rises}
+
 # FALL
 # Times from a known pair of lags are fitted back to the pair.
 test model-fall-known {the fit recovers LAG_NS and FALL_NS} -body {
