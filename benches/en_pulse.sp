@@ -4,8 +4,9 @@
 .include macro_fixture.sp
 
 * PULSE WIDTHS
-* w_edge sits on the en filter's edge at tt (between 4.3 and 4.6 ns on the bias alone)
-.param w_edge=4.5n w_long=100n
+* w_edge sits on the en filter's edge at tt, where en_sweep ignored a 4.9 ns pulse at the
+* pin and recalibrated after 5.1 ns. The pin sees w plus 0.1 ns.
+.param w_edge=4.9n w_long=100n
 .param t_first=540n t_second=1120n
 
 * SUPPLY AND ENABLE
