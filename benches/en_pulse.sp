@@ -5,7 +5,7 @@
 
 * PULSE WIDTHS
 * w_edge sits on the en filter's edge at tt, where en_sweep ignored a 4.9 ns pulse at the
-* pin and recalibrated after 5.1 ns. The pin sees w plus 0.1 ns.
+* pin and this bench's 5.0 ns pulse gave a recalibration. The pin sees w plus 0.1 ns.
 .param w_edge=4.9n w_long=100n
 .param t_first=540n t_second=1120n
 

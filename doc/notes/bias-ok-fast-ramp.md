@@ -16,3 +16,9 @@ full calibration. With the bursts moved after 1260 ns the same run trims to code
 as with the supply already up, and flags and releases the bursts normally. The
 pulse itself is open: a weak pull-up on the trip node that needs no reference would
 hold bias_ok low until the reference runs.
+
+With the latched internal enable the same run at tt (2026-12-23) raised bias_ok once,
+at 307 ns with the supply at 1.38 V, trimmed to code 38, flagged the 150 mV burst in
+7.3 ns and released in 13.3 ns. The Schmitt trigger and the latch hold `en_int` low
+until `en`, tied to the supply, passes the trigger's upper threshold, which may be what
+keeps the early pulse out. That cause is not shown, and ss_cold and ff_hot are not run.

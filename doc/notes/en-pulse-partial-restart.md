@@ -19,7 +19,8 @@ again 62 ns after `en_int`, as after a long pulse.
 Widths below are at the pin, 0.1 ns more than the source's flat bottom. On the bias
 alone `en_int` first falls for a pulse between 4.6 and 4.7 ns at tt, 7.1 and 7.6 ns at
 ss_cold and 3.3 and 3.4 ns at ff_hot, mostly from the spread of R_f C_f. In the whole
-macro at tt (bench en_sweep, extracted core) the edge lies between 4.9 and 5.1 ns, and
-every width from 3.1 to 6.1 ns was either ignored or gave a full recalibration. The bias
+macro at tt (benches en_sweep and en_pulse, extracted core) the edge lies between 4.9 and
+5.0 ns, and every width from 3.1 to 6.1 ns was either ignored or gave a full
+recalibration. The bias
 drew 3.5 nA from vdd with `en` low against 2.7 nA before, and the same 117 uA with `en`
 high (tt, transient).
