@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/wsq_clkgate.sv rtl/wsq_cal.sv rtl/wsq_logic.sv
+RTL := rtl/wsq_clkin.sv rtl/wsq_clkgate.sv rtl/wsq_cal.sv rtl/wsq_logic.sv
 
 .PHONY: all rtl cells layout plots squelch power supply_ramp crossings blocks test unit signoff clean
 
@@ -27,7 +27,7 @@ build/logic/wsq_logic_cells.sp: flow/logic_cells.tcl $(FLOW_NETLIST)
 	mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -c flow/logic_cells.tcl -- $(FLOW_NETLIST) $@
 
-$(FLOW_NETLIST): flow/config.mk flow/wsq_cal.sdc rtl/wsq_clkgate.sv rtl/wsq_cal.sv
+$(FLOW_NETLIST): flow/config.mk flow/wsq_cal.sdc rtl/wsq_clkin.sv rtl/wsq_clkgate.sv rtl/wsq_cal.sv
 	mkdir -p build/flow
 	$(ORFS) clean_synth synth > build/flow/synth.log 2>&1 || { tail -20 build/flow/synth.log; exit 1; }
 

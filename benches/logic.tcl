@@ -3,7 +3,7 @@
 
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable sources {model/wensquelch_model.sv rtl/wsq_clkgate.sv rtl/wsq_cal.sv}
+    variable sources {model/wensquelch_model.sv rtl/wsq_clkin.sv rtl/wsq_clkgate.sv rtl/wsq_cal.sv}
 }
 
 # RESULT LINES

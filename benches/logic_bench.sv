@@ -156,13 +156,19 @@ module logic_bench;
             check_ready_time(label, ready_at - EN_AT_NS, dut.BIAS_OK_NS);
             check_calibration(label, level, CASE_MARGIN, code, cal_err);
 
-            // Above the top tap the comparator fires at every code, and detect follows it.
+            // Above the top tap the comparator fires at every code, and detect is held low
+            // by cal_err. Below the bottom it never fires.
             #20;
+            check(rises == 0, $sformatf("%s: detect rose %0d times on a quiet input, expected none",
+                                        label, rises));
             if (level >= 64)
-                check(detect === 1'b1, $sformatf("%s: detect %b above the string, expected high", label, detect));
-            else
-                check(rises == 0, $sformatf("%s: detect rose %0d times on a quiet input, expected none",
-                                            label, rises));
+                check(dut.cmp === 1'b1 && cal_err === 1'b1,
+                      $sformatf("%s: comparator %b cal_err %b above the string, expected both high",
+                                label, dut.cmp, cal_err));
+            if (level == 0)
+                check(dut.cmp === 1'b0 && cal_err === 1'b1,
+                      $sformatf("%s: comparator %b cal_err %b below the string, expected low and high",
+                                label, dut.cmp, cal_err));
             finished++;
         end
     end
@@ -190,8 +196,10 @@ module logic_bench;
             real ready_at;
             label = $sformatf("en low %.0f ns into the search", ABORT_NS);
 
+            // The logic's clock is stopped while en is low, and en starts low here with no
+            // event, so the code stays unknown until en rises and the reset takes it.
             #(EN_AT_NS) en = 1'b1;
-            while (code === 6'd0 && $realtime < DEADLINE_NS) @(posedge clk);
+            while ((code === 6'd0 || $isunknown(code)) && $realtime < DEADLINE_NS) @(posedge clk);
             #(ABORT_NS);
             check(ready === 1'b0 && code !== 6'd0,
                   $sformatf("%s: expected the search under way, saw ready %b code %0d", label, ready, code));
@@ -306,7 +314,7 @@ module logic_bench;
             quiet_code = expected_code(`QUIET_LEVEL(dut), MARGIN);
 
             #(EN_AT_NS) en = 1'b1;
-            while (code === 6'd0 && $realtime < DEADLINE_NS) @(posedge clk);
+            while ((code === 6'd0 || $isunknown(code)) && $realtime < DEADLINE_NS) @(posedge clk);
             envelope = AMPLITUDE;
             #(LENGTH_NS);
             envelope = 0.0;

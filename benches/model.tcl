@@ -26,7 +26,7 @@ proc model::code_source {bit} {
 
 proc model::char_logic {} {
     set lines {}
-    lappend lines ".subckt wsq_logic clk en bias_ok margin_0 margin_1 margin_2 margin_3 margin_4 cmp"
+    lappend lines ".subckt wsq_logic clk en_int bias_ok margin_0 margin_1 margin_2 margin_3 margin_4 cmp"
     lappend lines "+ code_0 code_1 code_2 code_3 code_4 code_5 cmp_en cmp_clr detect ready cal_err vdd vss"
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines [model::code_source $bit]
@@ -341,7 +341,8 @@ proc model::run_model {root dir} {
     set binary [file join $dir model_ramp.vvp]
     exec iverilog -g2012 -I $dir -o $binary -s model_ramp \
         [file join $root model wensquelch_model.sv] [file join $root benches model_ramp.sv] \
-        [file join $root rtl wsq_clkgate.sv] [file join $root rtl wsq_cal.sv]
+        [file join $root rtl wsq_clkin.sv] [file join $root rtl wsq_clkgate.sv] \
+        [file join $root rtl wsq_cal.sv]
     set output [exec vvp -n $binary]
     deck::spit [file join $dir model_ramp.log] $output
     return $output

@@ -15,7 +15,8 @@ proc records::compile {root params noise binary} {
     exec iverilog -g2012 -DNOISE_MV=$noise -DQUIET_NS=$records::quiet_ns \
         -I [file dirname $params] -o $binary -s model_records \
         [file join $root model wensquelch_model.sv] [file join $root benches model_records.sv] \
-        [file join $root rtl wsq_clkgate.sv] [file join $root rtl wsq_cal.sv]
+        [file join $root rtl wsq_clkin.sv] [file join $root rtl wsq_clkgate.sv] \
+        [file join $root rtl wsq_cal.sv]
 }
 
 # One parameter from the model bench's file, as it wrote it.

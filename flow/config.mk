@@ -5,7 +5,7 @@ LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export DESIGN_NAME = wsq_cal
 export PLATFORM = sky130hd
-export VERILOG_FILES = $(WSQ_ROOT)/rtl/wsq_clkgate.sv $(WSQ_ROOT)/rtl/wsq_cal.sv
+export VERILOG_FILES = $(WSQ_ROOT)/rtl/wsq_clkin.sv $(WSQ_ROOT)/rtl/wsq_clkgate.sv $(WSQ_ROOT)/rtl/wsq_cal.sv
 export SDC_FILE = $(WSQ_ROOT)/flow/wsq_cal.sdc
 # SDC_FILE is unset by the time of POST_CTS_TCL.
 export WSQ_SDC := $(WSQ_ROOT)/flow/wsq_cal.sdc

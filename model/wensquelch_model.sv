@@ -131,7 +131,7 @@ module wensquelch_model #(
     // CALIBRATION LOGIC
     wsq_cal u_cal (
         .clk     (clk),
-        .en      (en),
+        .en_int  (en),
         .bias_ok (bias_ok),
         .margin  (margin),
         .cmp     (cmp),

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module wsq_cal (
     input  logic       clk,
-    input  logic       en,
+    input  logic       en_int,
     input  logic       bias_ok,
     input  logic [4:0] margin,
     input  logic       cmp,
@@ -17,67 +17,75 @@ module wsq_cal (
     localparam int WAIT_TICKS = 4;    // ring periods after the first tick
     localparam int STEPS = 6;
 
+    // CLOCK ENTRY
+    logic clk_logic;
+
+    wsq_clkin u_clk_in (
+        .clk  (clk),
+        .en   (en_int),
+        .gclk (clk_logic)
+    );
+
     // RESET SYNCHRONISER
-    // Asserted at once when en or bias_ok falls, released on the second clk edge.
+    // Asserted at once when en_int or bias_ok falls, released on the second edge.
     logic arst_n;
     logic [1:0] rst_sync;
     logic rst_n;
 
-    assign arst_n = en & bias_ok;
+    assign arst_n = en_int & bias_ok;
 
-    always_ff @(posedge clk or negedge arst_n)
+    always_ff @(posedge clk_logic or negedge arst_n)
         if (!arst_n) rst_sync <= 2'b00;
         else         rst_sync <= {rst_sync[0], 1'b1};
 
     assign rst_n = rst_sync[1];
 
-    // SEARCH CLOCK GATE
-    // The ring and the search registers stop once ready is up. ready is cleared in
-    // reset, so the gate is open then.
+    // SEARCH CLOCK
+    // clk divided by two: the gate passes every other edge while ready is low, so the
+    // ring and the search registers stop once listening. ready changes only on a
+    // search edge, where phase falls, so the gate takes it two edges later.
+    logic phase;
     logic search_clk;
 
-    wsq_clkgate u_gate (
-        .clk  (clk),
-        .en   (~ready),
+    always_ff @(posedge clk_logic or negedge rst_n)
+        if (!rst_n) phase <= 1'b0;
+        else        phase <= ~phase;
+
+    wsq_clkgate u_search_gate (
+        .clk  (clk_logic),
+        .en   (phase & ~ready),
         .gclk (search_clk)
     );
 
-    // ONE-IN-SIXTEEN ENABLE
-    // Eight-stage Johnson ring. tick is high in state 0 and decide in states 11 and 12,
-    // each decoded a state early into a flop. tick stays low in the state 0 that
-    // follows reset, so the wait counts one tick fewer.
-    logic [7:0] ring;
+    // STEP RING
+    // Four-stage Johnson ring on the search clock: eight states, one step every 16
+    // cycles of clk. tick is decoded from state 7 into a flop, so it is high in state
+    // 0. It stays low in the state 0 that follows reset, so the wait counts one tick
+    // fewer.
+    logic [3:0] ring;
     logic tick;
-    logic decide;
-    logic first_half;
 
     always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
-            ring    <= 8'h00;
-            tick    <= 1'b0;
-            decide  <= 1'b0;
+            ring <= 4'h0;
+            tick <= 1'b0;
         end else begin
-            ring    <= {ring[6:0], ~ring[7]};
-            tick    <= ring[7] & ~ring[6];
-            decide  <= ring[3] & ~ring[1];
+            ring <= {ring[2:0], ~ring[3]};
+            tick <= ~ring[2] & ring[3];
         end
 
-    assign first_half = ~ring[7];
-
     // STEP CLOCK GATE
-    // The search registers are clocked only on the edge that ends a tick. As an enable
-    // in front of their 26 flops, tick would not fit in 2 ns at ss_n40C_1v60, where a
-    // flop and a multiplexer alone take 2.1 ns.
+    // The search registers are clocked only on the search edge that ends a tick.
     logic step_clk;
 
     wsq_clkgate u_step_gate (
-        .clk  (clk),
+        .clk  (search_clk),
         .en   (tick),
         .gclk (step_clk)
     );
 
     // WAIT, STEP INDEX AND SEARCH
-    // All of these move only on step_clk, so they are 16-cycle paths.
+    // All of these move only on step_clk, once in eight search cycles.
     localparam logic [1:0] WAIT = 2'd0, SEARCH = 2'd1, FINAL = 2'd2, LISTEN = 2'd3;
 
     logic [1:0] state;
@@ -183,22 +191,28 @@ module wsq_cal (
         end
 
     // COMPARATOR ENABLE AND CLEAR
-    // Two decisions a step while searching and at the final code, every cycle once
-    // ready. cmp_en is high in states 12 and 13. The comparator takes clk at the pin,
-    // ahead of the logic's tree, so at ss cmp_en can change as its enable latch closes.
-    // A single enabled cycle could then be lost or split, while of two at least one is
-    // taken whole. The last decision falls two or three edges before the tick that
-    // takes it. The latch is cleared in the first half of the final step, well before
-    // its decisions, so a decision that does not resolve reads as quiet.
-    always_ff @(posedge clk or negedge rst_n)
+    // search_decide is high in state 7, which asks for decisions on the two edges of
+    // clk that follow it, or on the two after those when the tree comes late at ss.
+    // The last one still falls before the tick that takes it, and of two at least one
+    // is taken whole. Once ready the comparator decides every cycle. The latch is
+    // cleared in states 2 to 4 of the final step, well before its decisions, so a
+    // decision that does not resolve reads as quiet. Its decode leaves out state 0,
+    // the last state before the search clock stops, so the clear is low from then on.
+    logic search_decide;
+
+    always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
-            cmp_en  <= 1'b0;
-            cmp_clr <= 1'b1;
+            search_decide <= 1'b0;
+            cmp_clr       <= 1'b1;
         end else begin
-            cmp_en  <= ready | (searching & decide);
-            cmp_clr <= state == FINAL & first_half;
+            search_decide <= searching & ~ring[1] & ring[2];
+            cmp_clr       <= state == FINAL & ring[0] & ~ring[3];
         end
 
-    assign detect = cmp & ready;
+    assign cmp_en = ready | search_decide;
+
+    // A part trimmed to an end of the string can sit above its own threshold on a quiet
+    // input, so detect stays low while cal_err is high.
+    assign detect = cmp & ready & ~cal_err;
 
 endmodule

@@ -68,6 +68,7 @@ test logic-start-2 {an initialised register in the logic is refused} -body {
 test logic-start-3 {the calibration logic gives no start value} -body {
     logic::check_start_values [file join $root rtl wsq_cal.sv]
     logic::check_start_values [file join $root rtl wsq_clkgate.sv]
+    logic::check_start_values [file join $root rtl wsq_clkin.sv]
 } -result {}
 
 # BOTH BENCHES ON THE REAL LOGIC

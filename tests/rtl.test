@@ -19,7 +19,8 @@ proc run_bench {args} {
 test rtl-build {the logic and its bench compile} -body {
     file mkdir [file dirname $vvp]
     exec iverilog -g2012 -o $vvp \
-        [file join $root rtl wsq_clkgate.sv] [file join $root rtl wsq_cal.sv] \
+        [file join $root rtl wsq_clkin.sv] [file join $root rtl wsq_clkgate.sv] \
+        [file join $root rtl wsq_cal.sv] \
         [file join $here rtl tb_wsq_cal.sv] -s tb_wsq_cal
     file exists $vvp
 } -result 1

@@ -3,7 +3,7 @@
 module tb_wsq_cal;
 
     logic       clk = 1'b0;
-    logic       en;
+    logic       en_int;
     logic       bias_ok;
     logic [4:0] margin;
     logic       cmp = 1'b0;
@@ -43,6 +43,9 @@ module tb_wsq_cal;
 
     always @(posedge cmp_clr) cmp <= #0.3 1'b0;
 
+    int logic_edges = 0;
+    always @(posedge dut.clk_logic) logic_edges++;
+
     task automatic check(input bit condition, input string what);
         if (!condition) begin
             failures++;
@@ -50,11 +53,11 @@ module tb_wsq_cal;
         end
     endtask
 
-    // en low for three cycles, then a full calibration from the rise
+    // en_int low for three cycles, then a full calibration from the rise
     task automatic recalibrate();
-        en = 1'b0;
+        en_int = 1'b0;
         repeat (3) @(posedge clk);
-        #0.3 en = 1'b1;
+        #0.3 en_int = 1'b1;
         wait (ready);
         #0.2;
     endtask
@@ -62,7 +65,9 @@ module tb_wsq_cal;
     task automatic scramble();
         // random register states, as at power-up
         dut.rst_sync = $random(rng);
+        dut.phase = $random(rng);
         dut.ring = $random(rng);
+        dut.tick = $random(rng);
         dut.state = $random(rng);
         dut.count = $random(rng);
         dut.trial = $random(rng);
@@ -70,9 +75,10 @@ module tb_wsq_cal;
         dut.code = $random(rng);
         dut.ready = $random(rng);
         dut.cal_err = $random(rng);
-        dut.cmp_en = $random(rng);
+        dut.search_decide = $random(rng);
         dut.cmp_clr = $random(rng);
-        dut.u_gate.en_latched = $random(rng);
+        dut.u_search_gate.en_latched = $random(rng);
+        dut.u_step_gate.en_latched = $random(rng);
     endtask
 
     initial begin
@@ -84,8 +90,8 @@ module tb_wsq_cal;
         margin = 5'd14;
         burst = 0;
 
-        // en high through power-up, bias_ok late
-        en = 1'b1;
+        // en_int high through power-up, bias_ok late
+        en_int = 1'b1;
         bias_ok = 1'b0;
         if (!$test$plusargs("xstart")) scramble();
         repeat (3) @(posedge clk);
@@ -135,16 +141,21 @@ module tb_wsq_cal;
         #0.8;
         check(!detect, "detect high while the comparator is quiet");
 
-        // en low aborts, the next rise searches again; a comparator that always fires gives cal_err
-        en = 1'b0;
+        // en_int low aborts, the next rise searches again; a comparator that always fires gives cal_err
+        en_int = 1'b0;
         #0.1;
-        check(!ready && !detect, "en low does not clear ready and detect");
+        check(!ready && !detect, "en_int low does not clear ready and detect");
+        logic_edges = 0;
         repeat (5) @(posedge clk);
+        check(logic_edges == 0, $sformatf("%0d edges of the logic's clock with en_int low", logic_edges));
         burst = 1;
-        #0.3 en = 1'b1;
+        #0.3 en_int = 1'b1;
         wait (ready);
         #0.2;
         check(cal_err && code == 63, $sformatf("no cal_err for a search that never stopped (code %0d)", code));
+        repeat (3) @(posedge clk);
+        #0.8;
+        check(cmp && !detect, $sformatf("detect %b with cal_err high and the comparator firing", detect));
 
         // saturated sum
         burst = 0;
