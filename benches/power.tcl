@@ -12,13 +12,14 @@ namespace eval power {}
 
 # LISTENING WINDOW
 # Mean supply power from the window's start (ns) to the end of the run, printed only
-# when ready rose at least 10 ns before the window.
-proc power::listening {figure from to} {
+# when ready rose at least 10 ns before the window. step is the largest time step (ns).
+proc power::listening {figure from to {step 0.05}} {
     set ready_by [format %ge-9 [expr {$from - 10}]]
-    return [string map [list @FIGURE@ $figure @FROM@ ${from}n @TO@ ${to}n @READY@ $ready_by] {.control
+    return [string map [list @FIGURE@ $figure @FROM@ ${from}n @TO@ ${to}n @READY@ $ready_by \
+        @STEP@ ${step}n] {.control
 set num_threads=1
 save i(vdd) v(vdd) v(ready)
-tran 50p @TO@ 0 50p
+tran @STEP@ @TO@ 0 @STEP@
 let ready_level = v(ready) - 0.5 * v(vdd)
 meas tran t_ready when ready_level=0 rise=1
 if t_ready < @READY@
@@ -53,7 +54,11 @@ venv env 0 0
 
 # LOGIC ALONE
 # Each output is loaded as in the macro: the string decoder, the comparator's gates and
-# one gate of the power manager on each status output.
+# one gate of the power manager on each status output. ready rises at about 398 ns.
+# While listening only the entry of the clock, the reset synchroniser, phase and the
+# search gate's clock pin switch, in a pattern that repeats every 4 ns, so the window
+# is four of those periods. The clock's 50 ps edges are breakpoints of the source and
+# set the step where the cells switch, so the step is left at 1 ns elsewhere.
 proc power::logic_deck {root header cells} {
     return "wensquelch listening power of the calibration logic as kit cells
 .include $header
@@ -90,7 +95,7 @@ c_detect detect 0 4f
 c_ready ready 0 4f
 c_cal_err cal_err 0 4f
 
-[power::listening p_logic_mw 420 480]
+[power::listening p_logic_mw 412 428 1]
 "
 }
 

@@ -19,10 +19,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 # Port budgets follow the tree: repair after CTS in flow/post_cts.tcl.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WSQ_ROOT)/flow/post_cts.tcl
+# The NAND on clk: kept, and fixed at the clk pin; cmp and detect side by side.
+export PRE_FLOORPLAN_TCL = $(WSQ_ROOT)/flow/pre_floorplan.tcl
+export PRE_IO_PLACEMENT_TCL = $(WSQ_ROOT)/flow/pre_io_placement.tcl
+export POST_GLOBAL_PLACE_TCL = $(WSQ_ROOT)/flow/post_global_place.tcl
 
 # About 190 cells and 2,000 um2 from synthesis, 60% of the core before repair.
 export DIE_AREA = 0 0 70 70

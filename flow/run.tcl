@@ -59,12 +59,19 @@ proc main {} {
             "read_sdc $root/flow/wsq_cal.sdc" \
             "report_worst_slack -max -digits 4" \
             "report_worst_slack -min -digits 4" \
+            "puts \"mean arrival clk_logic \[mean_clock_arrival clk_logic\] clk_search \[mean_clock_arrival clk_search\]\"" \
             "report_checks -path_delay min_max -group_path_count 3 -format full_clock_expanded"] \n]
         close $channel
         exec openroad -no_splash -no_init -threads 1 -exit $script >& $work/sta_$corner.log
         set log [slurp $work/sta_$corner.log]
         lappend setup [figure $log {worst slack max (\S+)} "setup slack at $corner"]
         lappend hold [figure $log {worst slack min (\S+)} "hold slack at $corner"]
+        # The tree's latency at each corner goes to the log, for the co-simulation.
+        if {![regexp {mean arrival clk_logic (\S+) clk_search (\S+)} $log -> logic search]} {
+            error "no mean clock arrival at $corner"
+        }
+        puts stderr [format "flow: mean clock arrival at %s: clk_logic %.3f ns, clk_search %.3f ns" \
+            $corner $logic $search]
     }
 
     # DETAILED ROUTING: DRC AND ANTENNA VIOLATIONS LEFT

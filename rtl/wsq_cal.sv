@@ -191,25 +191,23 @@ module wsq_cal (
         end
 
     // COMPARATOR ENABLE AND CLEAR
-    // search_decide is high in state 7, which asks for decisions on the two edges of
-    // clk that follow it, or on the two after those when the tree comes late at ss.
-    // The last one still falls before the tick that takes it, and of two at least one
-    // is taken whole. Once ready the comparator decides every cycle. The latch is
+    // cmp_en is high in state 7, which asks for decisions on the two edges of clk that
+    // follow it, or on the two after those when the tree comes late at ss. The last one
+    // still falls before the tick that takes it, and of two at least one is taken
+    // whole. It rises again on the step edge that ends the final step, as ready does,
+    // and stays high while listening, since the search clock then stops. The latch is
     // cleared in states 2 to 4 of the final step, well before its decisions, so a
-    // decision that does not resolve reads as quiet. Its decode leaves out state 0,
-    // the last state before the search clock stops, so the clear is low from then on.
-    logic search_decide;
-
+    // decision that does not resolve reads as quiet. The decode of the clear leaves
+    // out state 0, the last one before the search clock stops, so the clear is low
+    // from then on.
     always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
-            search_decide <= 1'b0;
-            cmp_clr       <= 1'b1;
+            cmp_en  <= 1'b0;
+            cmp_clr <= 1'b1;
         end else begin
-            search_decide <= searching & ~ring[1] & ring[2];
-            cmp_clr       <= state == FINAL & ring[0] & ~ring[3];
+            cmp_en  <= searching & ~ring[1] & ring[2] | state == FINAL & ~ring[0] & ~ring[3];
+            cmp_clr <= state == FINAL & ring[0] & ~ring[3];
         end
-
-    assign cmp_en = ready | search_decide;
 
     // A part trimmed to an end of the string can sit above its own threshold on a quiet
     // input, so detect stays low while cal_err is high.

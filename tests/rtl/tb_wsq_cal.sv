@@ -75,7 +75,7 @@ module tb_wsq_cal;
         dut.code = $random(rng);
         dut.ready = $random(rng);
         dut.cal_err = $random(rng);
-        dut.search_decide = $random(rng);
+        dut.cmp_en = $random(rng);
         dut.cmp_clr = $random(rng);
         dut.u_search_gate.en_latched = $random(rng);
         dut.u_step_gate.en_latched = $random(rng);
