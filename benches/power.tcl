@@ -54,11 +54,12 @@ venv env 0 0
 
 # LOGIC ALONE
 # Each output is loaded as in the macro: the string decoder, the comparator's gates and
-# one gate of the power manager on each status output. ready rises at about 398 ns.
-# While listening only the entry of the clock, the reset synchroniser, phase and the
-# search gate's clock pin switch, in a pattern that repeats every 4 ns, so the window
-# is four of those periods. The clock's 50 ps edges are breakpoints of the source and
-# set the step where the cells switch, so the step is left at 1 ns elsewhere.
+# one gate of the power manager on each status output. ready rises at about 397 ns.
+# While listening only the clock's entry, the reset synchroniser, phase and the search
+# gate switch, in a pattern that repeats every 4 ns, so the window is four of those
+# periods. The clock's edges are breakpoints and set the step where the cells switch,
+# so the largest step is 0.5 ns: at tt it gave the figure and ready within 0.3% and
+# 0.1 ns of a run with 50 ps steps, in 6,700 steps instead of 11,200.
 proc power::logic_deck {root header cells} {
     return "wensquelch listening power of the calibration logic as kit cells
 .include $header
@@ -95,7 +96,7 @@ c_detect detect 0 4f
 c_ready ready 0 4f
 c_cal_err cal_err 0 4f
 
-[power::listening p_logic_mw 412 428 1]
+[power::listening p_logic_mw 412 428 0.5]
 "
 }
 

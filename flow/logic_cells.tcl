@@ -83,8 +83,17 @@ if {[llength $lines] == 0} {
     error "no cells in $netlist"
 }
 
-set ports {clk en bias_ok margin_0 margin_1 margin_2 margin_3 margin_4 cmp
+set ports {clk en_int bias_ok margin_0 margin_1 margin_2 margin_3 margin_4 cmp
            code_0 code_1 code_2 code_3 code_4 code_5 cmp_en cmp_clr detect ready cal_err}
+
+# A port left out of the list would float inside the subcircuit, so both lists must match.
+set declared {}
+foreach {whole direction name} [regexp -all -inline {\m(input|output)\s+(?:wire\s+)?([^\s;]+)\s*;} $text] {
+    lappend declared [net_name $name]
+}
+if {[lsort $declared] ne [lsort $ports]} {
+    error "the netlist's ports {[lsort $declared]} differ from the subcircuit's {[lsort $ports]}"
+}
 set channel [open $out w]
 puts $channel "* wsq_logic as sky130_fd_sc_hd cells, written by flow/logic_cells.tcl"
 puts $channel ".include $cell_spice"
