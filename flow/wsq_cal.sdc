@@ -105,9 +105,9 @@ set_multicycle_path -setup -end 2 -to $comparator_outputs
 set_multicycle_path -hold -end 1 -to $comparator_outputs
 
 # The last decision comes at the latest on the pin edge one cycle ahead of the step
-# edge, which the input delay of cmp and the two clocks already give. The search
-# registers clock 13 cycles after any earlier decision, so cmp has no hold check into
-# them.
+# edge, which the input delay of cmp and the two clocks already give. No decision comes
+# within 13 cycles after a step edge, and the step clock stops once listening, so cmp
+# has no hold check into the search registers.
 set_false_path -hold -from [get_ports cmp] -to $search_to
 
 # detect is the comparator's latch gated by ready and cal_err, a level for the power
