@@ -12,13 +12,14 @@ namespace eval power {}
 
 # LISTENING WINDOW
 # Mean supply power from the window's start (ns) to the end of the run, printed only
-# when ready rose at least 10 ns before the window.
-proc power::listening {figure from to} {
+# when ready rose at least 10 ns before the window. step is the largest time step (ns).
+proc power::listening {figure from to {step 0.05}} {
     set ready_by [format %ge-9 [expr {$from - 10}]]
-    return [string map [list @FIGURE@ $figure @FROM@ ${from}n @TO@ ${to}n @READY@ $ready_by] {.control
+    return [string map [list @FIGURE@ $figure @FROM@ ${from}n @TO@ ${to}n @READY@ $ready_by \
+        @STEP@ ${step}n] {.control
 set num_threads=1
 save i(vdd) v(vdd) v(ready)
-tran 50p @TO@ 0 50p
+tran @STEP@ @TO@ 0 @STEP@
 let ready_level = v(ready) - 0.5 * v(vdd)
 meas tran t_ready when ready_level=0 rise=1
 if t_ready < @READY@
@@ -53,7 +54,12 @@ venv env 0 0
 
 # LOGIC ALONE
 # Each output is loaded as in the macro: the string decoder, the comparator's gates and
-# one gate of the power manager on each status output.
+# one gate of the power manager on each status output. ready rises at about 397 ns.
+# While listening only the clock's entry, the reset synchroniser, phase and the search
+# gate switch, in a pattern that repeats every 4 ns, so the window is four of those
+# periods. The clock's edges are breakpoints and set the step where the cells switch,
+# so the largest step is 0.5 ns: at tt it gave the figure and ready within 0.3% and
+# 0.1 ns of a run with 50 ps steps, in 6,700 steps instead of 11,200.
 proc power::logic_deck {root header cells} {
     return "wensquelch listening power of the calibration logic as kit cells
 .include $header
@@ -90,7 +96,7 @@ c_detect detect 0 4f
 c_ready ready 0 4f
 c_cal_err cal_err 0 4f
 
-[power::listening p_logic_mw 420 480]
+[power::listening p_logic_mw 412 428 0.5]
 "
 }
 
