@@ -440,3 +440,162 @@ point (5163 cases), ``bias_ok`` falling while listening, both clock gates around
 rise of ``ready``, a decision one edge late clear of the closing edge, the 16-cycle and
 two-cycle exceptions, an undecided comparator, saturation, the bound on ``detect`` and
 the model's arithmetic sound.
+
+Review of the first version as built
+------------------------------------
+
+The first version was read and run as it landed, on a clean clone with an empty
+HOME, by two reviewers who had the specification and the plan. A third reviewer
+then read the plan for the second version. DR-24 to DR-36 come from the first two
+and DR-37 to DR-41 from the third. Rows named here are in
+signoff/wensquelch.toml, and "not built" means that the part which carries the
+test belongs to the second version and is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - Three of the four 150 mV bursts of the squelch bench started 30 to 35 ns
+       after the one before, with ``sq`` still 8 to 12 mV above rest, so
+       detect_time could read one comparator edge early. The model bench read
+       its step bases on the same tails.
+     - high
+     - Every burst starts at least 150 ns after the one before has ended. The
+       squelch measurement refuses a burst whose ``sq`` is more than 2 mV off
+       the quiet level, and the model bench refuses a step whose base is.
+     - Rows detect_time and model_vth. Tests in tests/measure.test and
+       tests/model.test with a burst on a tail.
+   * - DR-25
+     - threshold_sigma passed with one bad sample, and a threshold under 50 mV
+       read as 50 to 55 mV because the ramp opened with a step to 50 mV.
+       ``cal_err`` was never looked at.
+     - high
+     - The ramp starts at 20 mV. A sample whose ``detect`` rises within 10 ns of
+       the ramp's start, or whose ``cal_err`` rises, gives no value and fails.
+       Row vth_samples holds every sample to 65 to 115 mV.
+     - Rows threshold_sigma and vth_samples. Tests of a rise at the ramp's
+       start and of ``cal_err``.
+   * - DR-26
+     - servo_pm runs on the blocks' schematics with ideal bias currents, while
+       the datasheet said extracted core.
+     - medium
+     - The datasheet says what the probe runs on. Bench ``servo_step`` steps
+       ``vcm`` by 15 mV through the extracted core with the real bias and the
+       macro's load on ``rep``.
+     - Rows servo_step_overshoot (15 %) and servo_step_settling (100 ns).
+   * - DR-27
+     - quiet_50mv counted rises of ``detect`` and read 0 on a macro that never
+       listened.
+     - medium
+     - false_detects is printed only when ``ready`` was high and ``cal_err``
+       low through the burst and every 150 mV burst of the run was flagged.
+     - Row quiet_50mv. Tests of a run without ``ready``, with ``cal_err`` and
+       with a missed 150 mV burst.
+   * - DR-28
+     - The model's release was never compared with the transistors' (4.3 against
+       7.4 to 9.4 ns after 150 mV).
+     - medium
+     - The model's fall passes a lag ahead of its fall time, both fitted to the
+       150 mV step, and its law takes a knee set by the 400 mV step (note *Model
+       release against the transistors*). The model bench runs model and
+       transistors on the same bursts at code 37.
+     - Row model_release (2 ns). Tests of the fits in tests/model.test.
+   * - DR-29
+     - With ``en`` low the dividers, the booster's reference and the
+       comparator's followers stay on: 92 uA at tt.
+     - high
+     - Every analog branch switched by the internal enable, ``vload`` clamped.
+       Today the internal enable switches the bias and the logic's clock.
+     - Not built (power_down).
+   * - DR-30
+     - A part with a large offset starts its booster near onset, so a 150 mV
+       step compresses at ss_cold.
+     - medium
+     - The booster's reference follows the quiet ``sq``.
+     - Not built (offset_corner).
+   * - DR-31
+     - The trim reaches about 2.7 sigma below ``rep`` at ff_hot, so about 1 part
+       in 200 ends in ``cal_err``.
+     - medium
+     - 7 sigma_comb / LSB_min + M_default <= 62.
+     - Not built (trim_range).
+   * - DR-32
+     - A short low pulse on ``en`` restarted the search without the bias delays.
+     - medium
+     - ``en`` drives only a 4 ns filter and a Schmitt trigger into a latch,
+       en_int, the one internal enable of the bias and the logic. Once it has
+       fallen it rises again only when the preset and ``bias_ok`` delay
+       capacitors are empty (note *Short en pulse restarting the logic
+       without the bias delays*).
+     - Rows en_pulse and en_pulse_partial at tt, pulses of 5 and 100 ns.
+       ``make en_pulse`` sweeps the width across the edge at every corner.
+   * - DR-33
+     - logic_setup missed by 0.21 ns at ss_n40C_1v60, and the comparator took
+       ``clk`` at the pin while ``cmp_en`` came through the tree with no bench
+       running the late case.
+     - high
+     - The logic's clock enters through a kept NAND with en_int. The ring, the
+       wait and the search run on ``clk`` divided by two, ``cmp_en`` and
+       ``cmp_clr`` are timed against the pin clock with the tree counted, and
+       the co-simulation delays the logic's clock by logic_tree_delay.
+     - Rows logic_setup, logic_hold and logic_route. Rows late_tree and
+       late_tree_valid (the squelch run at ss_cold with the logic 2.57 ns
+       late).
+   * - DR-34
+     - The single-ended squarer passes the linear term, so NRZ data drops
+       ``detect`` at 150 mV and fires at 50 mV at ff_hot.
+     - high
+     - Differential input with two halves.
+     - Not built (diff_input).
+   * - DR-35
+     - CI took 3832 s on 8 cores.
+     - medium
+     - Free time steps while the input is quiet and KLU in the long decks, a
+       vth sample under 2.5 CPU minutes, the kit-cell power run on 0.5 ns
+       steps, the two configurations side by side, and the model's corners
+       side by side under its planted fault.
+     - The time that .ci/run prints for each configuration.
+   * - DR-36
+     - With the quiet level above the string ``detect`` stayed high with
+       ``cal_err``.
+     - medium
+     - ``detect`` is held low while ``cal_err`` is high.
+     - Row logic_bench, quiet level above the top and below the bottom of the
+       string. Icarus tests in tests/rtl.
+   * - DR-37
+     - A kit clock-gate cell as the first stage on ``clk`` draws about 7 uA
+       with ``en`` low.
+     - high
+     - A static NAND with the internal enable at the logic's pin, kept by the
+       flow. The comparator's own NAND belongs to the second version.
+     - Icarus test that the logic's clock does not toggle with en_int low.
+       power_down is not built.
+   * - DR-38
+     - ``rep``'s pole is 3.7 to 5.6 ns against 1.5 ns for ``sq``, so a
+       common-mode burst runs ``sq`` ahead of ``vth`` in differential mode.
+     - high
+     - ``rep``'s pole matched to that of ``sq``.
+     - Not built (diff_input).
+   * - DR-39
+     - The trim rule needs 72 codes at ff_hot against 62.
+     - medium
+     - As DR-31.
+     - Not built (trim_range).
+   * - DR-40
+     - An ``en`` pulse near the filter's width can clamp part of the macro
+       while ``ready`` stays high.
+     - high
+     - One latched internal enable for the bias and the logic. The other
+       blocks take it with their power-down in the second version.
+     - As DR-32.
+   * - DR-41
+     - The added benches would take CI to 75 minutes.
+     - medium
+     - As DR-35.
+     - As DR-35.
