@@ -61,7 +61,7 @@ proc deck::run {deck} {
 
 proc deck::figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]
-            || ![string is double -strict $value]} {
+            || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "no figure $name"
     }
     return $value

@@ -132,13 +132,14 @@ proc model::extend_ramp {points top} {
 }
 
 # The same envelope as a SystemVerilog function of time in ns, with the time at which
-# it first leaves zero and the time of its last point.
+# it first rises through 10 mV, where the threshold measurement takes the ramp's start,
+# and the time of its last point.
 proc model::envelope_include {points} {
     set lines [list "function automatic real wsq_envelope(input real t);"]
     set start ""
     foreach {time value} $points {
-        if {$start eq "" && $value > 0} {
-            set start $previous_time
+        if {$start eq "" && [info exists previous_time] && $previous_value < 0.01 && $value >= 0.01} {
+            set start [expr {$previous_time + (0.01 - $previous_value) / ($value - $previous_value) * ($time - $previous_time)}]
         }
         if {[info exists previous_time]} {
             lappend lines [format "    if (t < %.6g) return %.6g + (%.6g) * (t - %.6g) / %.6g;" \
@@ -148,7 +149,7 @@ proc model::envelope_include {points} {
         set previous_value $value
     }
     if {$start eq ""} {
-        error "the envelope never leaves zero"
+        error "the envelope never reaches 10 mV"
     }
     lappend lines [format "    return %.6g;" $previous_value] "endfunction"
     lappend lines [format "localparam real RAMP_START_NS = %.6g;" $start]

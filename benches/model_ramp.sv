@@ -63,7 +63,7 @@ module model_ramp;
 
     initial begin
         @(posedge detect);
-        if (ready_at < 0.0 || $realtime < RAMP_START_NS + 5.0)
+        if (ready_at < 0.0 || $realtime < RAMP_START_NS + 10.0)
             $display("model_ramp: detect rose at %.3f ns before the ramp", $realtime);
         else
             $display("vth_model_mv = %.4f", envelope * 1e3);

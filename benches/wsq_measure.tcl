@@ -9,6 +9,8 @@ namespace eval wsq {
     variable rest_window 4e-9       ;# two clock periods, so comparator kickback averages out
     variable rest_lead 1e-9         ;# window ends this far before a burst's half-peak start
     variable ramp_start_window 10e-9
+    variable release_window 45e-9   ;# detect must stay low from its last fall to here
+    variable quiet_burst 199e-9     ;# the 50 mV burst is held for 200 ns
     variable notes {}
 }
 
@@ -42,7 +44,7 @@ proc wsq::read_wave {path {names {env detect ready en cal_err}}} {
             error "line [expr {$rows + 1}] has [llength $fields] fields, not $width"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
                 error "line [expr {$rows + 1}] holds '$field', not a number"
             }
         }
@@ -405,6 +407,11 @@ proc wsq::squelch {path} {
     if {!$rested($start50)} {
         set listening 0
     }
+    variable quiet_burst
+    if {$end50 - $start50 < $quiet_burst} {
+        wsq::note [format "the 50 mV burst lasts %.1f ns, not 200" [expr {($end50 - $start50) * 1e9}]]
+        set listening 0
+    }
     if {$listening} {
         set false_detects [wsq::count_edges $detect_edges rise $start50 $listen_end]
         if {[wsq::value_at $times $wave(detect) $start50] >= $logic_level} {
@@ -418,11 +425,25 @@ proc wsq::squelch {path} {
         set ok 0
     }
 
-    # 400 mV: release after the burst ends
+    # 400 mV: release after the burst ends, at the last fall of detect in a window that
+    # reaches past the limit, so a detect that falls and comes back counts from its
+    # final fall, and one still high at the window's end gives no figure
+    variable release_window
+    set release_end [expr {$end400 + $release_window}]
+    if {$release_end > $end_time} {
+        error "the record ends [format %.1f [expr {($end_time - $end400) * 1e9}]] ns after the 400 mV burst"
+    }
     set rise400 [wsq::first_edge $detect_edges rise $start400 $end400]
     if {$rise400 ne "" && $rested($start400)} {
-        set fall400 [wsq::first_edge $detect_edges fall $end400 $end_time]
-        if {$fall400 ne "" && [wsq::count_edges $detect_edges fall $rise400 $end400] == 0} {
+        set fall400 ""
+        foreach {at kind} $detect_edges {
+            if {$kind eq "fall" && $at >= $end400 && $at <= $release_end} {
+                set fall400 $at
+            }
+        }
+        if {[wsq::value_at $times $wave(detect) $release_end] >= $logic_level} {
+            wsq::note "detect is still high [format %.0f [expr {$release_window * 1e9}]] ns after the 400 mV burst"
+        } elseif {$fall400 ne "" && [wsq::count_edges $detect_edges fall $rise400 $end400] == 0} {
             dict set figures t_release_ns [expr {($fall400 - $end400) * 1e9}]
         }
     }

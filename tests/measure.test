@@ -48,6 +48,38 @@ test measure-mode {an unknown measurement fails} -body {
     wsq::figures nomode [wrdata_of squelch_ok]
 } -returnCodes error -result {unknown measurement 'nomode'}
 
+# RELEASE AFTER 400 mV
+# detect falls 4 ns after the burst, rises again 4 ns later and falls for good 30 ns
+# after it; the release counts from that last fall.
+test squelch-release-chatter {a release that chatters counts from its last fall} -body {
+    set figures [wsq::squelch [wrdata_of squelch_release_chatter]]
+    near [dict get $figures t_release_ns] 29.95 0.01
+} -result 1
+
+test squelch-release-stuck {detect still high 45 ns after the burst gives no release} -body {
+    dict exists [wsq::squelch [wrdata_of squelch_release_stuck]] t_release_ns
+} -result 0
+
+test squelch-release-short-record {a record that ends before the release window fails} -body {
+    set path [wrdata_of squelch_ok]
+    set channel [open $path r]
+    set lines [lrange [split [string trim [read $channel]] \n] 0 end-2]
+    close $channel
+    set short [makeFile [join $lines \n] short_release.dat]
+    wsq::squelch $short
+} -returnCodes error -match glob -result {the record ends * ns after the 400 mV burst}
+
+# 50 mV BURST LENGTH
+test squelch-short-50 {a 50 mV burst shorter than 200 ns gives no false-detect count} -body {
+    set figures [wsq::squelch [wrdata_of squelch_short_50]]
+    list [dict exists $figures false_detects] [dict get $figures ok]
+} -result {0 0}
+
+# NOT A NUMBER
+test squelch-nan {a nan in the record fails} -body {
+    wsq::squelch [wrdata_of squelch_nan]
+} -returnCodes error -match glob -result {*'nan', not a number}
+
 test squelch-2 {a late detect fails and withholds the valid time} -body {
     set figures [wsq::squelch [wrdata_of squelch_slow]]
     list [near [dict get $figures t_detect_ns] 12.45 0.01] [dict get $figures ok] \

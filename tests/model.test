@@ -28,12 +28,12 @@ test model-pwl-odd {an odd count of words fails} -body {
 # ENVELOPE FUNCTION
 test model-envelope-start {start and end of the envelope} -body {
     set text [model::envelope_include {0 0 100 0 101 0.05 200 0.1 201 0}]
-    list [regexp {RAMP_START_NS = 100;} $text] [regexp {RAMP_END_NS = 201;} $text]
+    list [regexp {RAMP_START_NS = 100.2;} $text] [regexp {RAMP_END_NS = 201;} $text]
 } -result {1 1}
 
-test model-envelope-zero {an envelope that never leaves zero fails} -body {
-    model::envelope_include {0 0 100 0}
-} -returnCodes error -result {the envelope never leaves zero}
+test model-envelope-zero {an envelope that never reaches 10 mV fails} -body {
+    model::envelope_include {0 0 100 0 101 0.005 102 0}
+} -returnCodes error -result {the envelope never reaches 10 mV}
 
 test model-ramp-extend {the ramp goes on at its last slope to the top} -body {
     model::extend_ramp {0 0 524 0 525 0.02 540 0.05 690 0.14 691 0} 0.4
@@ -99,5 +99,18 @@ test model-release-worst {the larger difference, in either order} -body {
 test model-release-missing {a missing model release fails} -body {
     model::release_error "release_150_ns = 8.5\nrelease_400_ns = 12.5\n" "release_150_model_ns = 6.5\n"
 } -returnCodes error -result {no figure release_400_model_ns}
+
+# FIGURES FROM A LOG
+test deck-figure-known {a figure is read by its name} -body {
+    deck::figure "step_70_v = 0.0406\nstep_100_v = 0.0789\n" step_100_v
+} -result 0.0789
+
+test deck-figure-nan {a figure that is not a number fails} -body {
+    deck::figure "release_150_ns = nan\n" release_150_ns
+} -returnCodes error -result {no figure release_150_ns}
+
+test deck-figure-missing {a missing figure fails} -body {
+    deck::figure "step_70_v = 0.0406\n" step_100_v
+} -returnCodes error -result {no figure step_100_v}
 
 cleanupTests
