@@ -131,11 +131,14 @@ unit: rtl
 	tclsh tests/all.tcl
 
 # The configurations run side by side, each into its own log, printed in turn with its
-# time. signoff shares its cores evenly among a configuration's planted faults, and the
-# model bench's three corners under its fault would take two rounds on 8 cores, so the
-# whole macro's configuration is given half as many again as the machine has.
+# time. signoff starts its runs in the order of the rows, the locked ones first, so with
+# one run a core the long benches of the project's rows start last and end the run
+# alone. The whole macro's configuration takes twice as many runs as the machine has
+# cores, which lets them share the cores from the start. signoff also shares its cores
+# evenly among the planted faults, and this lets the model bench's three corners run
+# side by side under its fault.
 CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 2 )))
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 2 )))
 
 signoff: rtl cells layout
 	@mkdir -p build/ci

@@ -24,10 +24,38 @@ ren en_src en 100
 venv env 0 pwl(0 0 1070n 0 1071n 0.15 1100n 0.15 1101n 0
 + 1740n 0 1741n 0.15 1770n 0.15 1771n 0)
 
+* ngspice lowers trtol to 1 when XSPICE devices are present; 3 as in the squelch bench.
+.options klu xtrtol=3
+
 .control
 set num_threads=1
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 20p 1790n 0 40p
+
+* Free steps while en is steady and the input quiet, and 40 ps at most from 10 ns
+* before each edge of en and each burst to 15 ns after it. ngspice reads
+* nostepsizelimit again at every resume, and a stop condition stays until deleted.
+set nostepsizelimit
+stop when time > 530n
+tran 40p 1790n
+unset nostepsizelimit
+delete all
+stop when time > 560n
+resume
+set nostepsizelimit
+delete all
+stop when time > 1060n
+resume
+unset nostepsizelimit
+delete all
+stop when time > 1235n
+resume
+set nostepsizelimit
+delete all
+stop when time > 1730n
+resume
+unset nostepsizelimit
+delete all
+resume
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
 wrdata en_pulse.dat v(env) v(detect) v(ready) v(en) v(cal_err) code
 .endc

@@ -13,13 +13,21 @@ namespace eval power {}
 # LISTENING WINDOW
 # Mean supply power from the window's start (ns) to the end of the run, printed only
 # when ready rose at least 10 ns before the window. step is the largest time step (ns).
-proc power::listening {figure from to {step 0.05}} {
+# With free set, steps are free up to that time (ns) and bounded after it; ngspice
+# reads nostepsizelimit again at resume.
+proc power::listening {figure from to {step 0.05} {free ""}} {
     set ready_by [format %ge-9 [expr {$from - 10}]]
+    if {$free eq ""} {
+        set tran "tran ${step}n ${to}n 0 ${step}n"
+    } else {
+        set tran [join [list "set nostepsizelimit" "stop when time > ${free}n" "tran ${step}n ${to}n" \
+            "unset nostepsizelimit" "delete all" "resume"] \n]
+    }
     return [string map [list @FIGURE@ $figure @FROM@ ${from}n @TO@ ${to}n @READY@ $ready_by \
-        @STEP@ ${step}n] {.control
+        @TRAN@ $tran] {.control
 set num_threads=1
 save i(vdd) v(vdd) v(ready)
-tran @STEP@ @TO@ 0 @STEP@
+@TRAN@
 let ready_level = v(ready) - 0.5 * v(vdd)
 meas tran t_ready when ready_level=0 rise=1
 if t_ready < @READY@
@@ -48,7 +56,10 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 venv env 0 0
 
-[power::listening p_analog_mw 540 620]
+* ngspice lowers trtol to 1 when XSPICE devices are present; 3 as in the squelch bench.
+.options klu xtrtol=3
+
+[power::listening p_analog_mw 540 620 0.05 520]
 "
 }
 

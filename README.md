@@ -13,9 +13,15 @@ at vdd/2 by a five-transistor OTA, gives `rep`, and a 6-bit res_high_po string h
 compares `sq` with the threshold. A slew-rate booster on `sq`, two current mirrors fed
 by two equal sources, pulls `sq` back after a large burst. The bias holds a replica
 unit at the g'm peak and makes the string current from a V_GS/R reference, so the LSB
-falls with temperature as the squaring gain does. The calibration logic searches for
-the lowest string code that stops the comparator with the input quiet, clears the
-comparator, adds the `margin` pins and takes one fresh decision before `ready` rises.
+falls with temperature as the squaring gain does.
+
+The pin `en` passes a 4 ns filter and a Schmitt trigger into a latch, `en_int`, which
+enables the bias and releases the logic. Once `en_int` has fallen it rises again only
+after the bias's delay capacitors are empty, so a low pulse on `en` is either ignored
+or gives a full recalibration. The logic's clock enters through a static NAND with
+`en_int`, and the search runs on that clock divided by two. It searches for the lowest
+string code that stops the comparator with the input quiet, clears the comparator, adds
+the `margin` pins and takes one fresh decision before `ready` rises.
 
 ## Block diagram
 
@@ -26,13 +32,13 @@ comparator, adds the `margin` pins and takes one fresh decision before `ready` r
             |   ^     ^  load R_L         |              |               ^    ^                |  ^       ready
             |   |     |                  wsq_booster     |           cmp_en   vth              |  |       code[5:0]
             |   |   vload <--- wsq_ota <--- vcm          |                    |                |  |       cal_err
-            |   |     |           ^                      |                 wsq_dac <-- code ---+  +--- clk, en
+            |   |     |           ^                      |                 wsq_dac <-- code ---+  +--- clk, en_int, bias_ok
             |   |     v           |                      |                  ^  ^  ^                   margin[4:0]
             |   +--> wsq_replica -+-- rep ---------------|----------- tap 24  |  top, bottom
             |   |     load 2 R_L                         |                     |
             +---|-----------------------------------------+                     | istr
                 vb                                                               |
-  en ------> wsq_bias: vb at the g'm peak, istr, vcm, bias currents, supply trip, bias_ok
+  en ------> wsq_bias: filter and latch (en_int), vb at the g'm peak, istr, vcm, bias currents, supply trip, bias_ok
 ```
 
 ## Pins
@@ -42,9 +48,9 @@ comparator, adds the `margin` pins and takes one fresh decision before `ready` r
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in | analog in | burst input, 50 ohm line, DC-blocked on chip |
 | clk | in | 500 MHz |
-| en | in | low powers the analog down and resets the logic |
+| en | in | low powers the bias down and resets the logic; a low pulse shorter than the filter's edge is ignored |
 | margin[4:0] | in | margin in LSB, added when calibration ends |
-| detect | out | burst present, valid while `ready` is high |
+| detect | out | burst present, valid while `ready` is high, held low while `cal_err` is high |
 | ready | out | calibration done |
 | code[5:0] | out | trimmed string code |
 | cal_err | out | the search left the string (the comparator fired at every code or at none), or code plus margin passed 63 |
@@ -52,6 +58,8 @@ comparator, adds the `margin` pins and takes one fresh decision before `ready` r
 The input must be quiet from the rise of `en` until `ready` rises.
 
 ## Results
+
+@RESULTS@
 
 doc/datasheet.md is the datasheet. It holds every row of the specification and of the
 project with its limit, its figure at each corner, whether the figure comes from the
@@ -64,10 +72,15 @@ signoff/pending, which CI prints.
 model/wensquelch_model.sv is a real-number SystemVerilog model of the whole macro
 around the same calibration logic in rtl/. Bench `model` (benches/model.tcl)
 characterises the blocks at each corner, writes the model's parameters, and runs the
-model and the transistors on the same threshold ramp (row model_vth). Bench `logic`
-runs a self-checking Icarus bench and a reset test around the model. Bench `flow`
-runs the stock OpenROAD flow on the logic (flow/run.tcl), and the power bench
-simulates the same synthesised netlist as kit cells.
+model and the transistors on the same threshold ramp (row model_vth) and on the same
+release after 150 and 400 mV bursts (row model_release). Bench `logic` runs a
+self-checking Icarus bench and a reset test around the model. Bench `flow` runs the
+stock OpenROAD flow on the logic (flow/run.tcl) and times it at ss_n40C_1v60,
+ss_100C_1v60 and ff_n40C_1v95. The comparator takes `clk` at the pin, so the
+constraints time `cmp_en` and `cmp_clr` against the pin's clock with the tree's
+latency counted, and bench `squelch_late` repeats the squelch run at ss_cold with the
+logic's clock delayed in co-simulation by the latest register's latency from the flow.
+The power bench simulates the same synthesised netlist as kit cells.
 
 ## Layout
 
@@ -87,16 +100,23 @@ two rows of its own on bench `core_step` (the step on `sq` for a 150 mV burst, a
 one planted fault (tests/faults/core_drain_via.patch, a via left out under every jog
 to the right, which LVS must catch). Its figures are in the datasheet.
 
+## Pulses on en
+
+Bench `en_pulse` (at tt in CI) pulses `en` low while the macro listens, once at the
+filter's edge and once for 100 ns, and sends a 150 mV burst after each. `make en_pulse`
+runs one pulse of each of five widths across the edge at every corner (bench
+`en_sweep`, about 10 minutes of one core a width), outside CI. @ENSWEEP@
+
 ## Power-up with en high
 
 `make supply_ramp` ramps the supply from 0 V to the corner's value in 400 ns with `en`
 tied to it, so the logic waits for `bias_ok` and then calibrates in full, and then
-sends the squelch bursts. The run at tt on 2026-12-22, made before the logic took two
-comparator decisions a step, trimmed to code 38, as with the
-supply already up, flagged the 150 mV burst in 7.3 ns, ignored the 50 mV burst and
-released in 13.3 ns. On the way up `bias_ok` pulsed high at 0.97 V, before the
-reference ran, and fell again, so the calibration that stood started at its last rise
-at 494 ns (note *bias_ok pulse on a fast supply ramp*, listed as open).
+sends the squelch bursts, each 150 ns after the one before. The run at tt on
+2026-12-23, with the latched internal enable, raised `bias_ok` once, at 307 ns with the
+supply at 1.38 V, trimmed to code 38, flagged the 150 mV bursts in 7.3 ns, ignored the
+50 mV burst and released in 13.3 ns. Before the latch the same run at tt pulsed
+`bias_ok` high at 0.97 V, before the reference ran (note *bias_ok pulse on a fast supply
+ramp*). ss_cold and ff_hot have not been run, so the item stays listed as open.
 
 ## Crossings
 
@@ -123,12 +143,14 @@ signoff/pending, which CI prints.
     make flow         # the OpenROAD flow on the logic, about 3 minutes on 2 cores
     make model-records  # threshold against margin, long bursts and false detects on the model
     make power        # the power bench alone
-    make supply_ramp  # power-up with en high, about 15 minutes of one core (CORNER=tt by default)
+    make supply_ramp  # power-up with en high, about 20 minutes of one core (CORNER=tt by default)
+    make en_pulse     # en pulses across the filter's edge at every corner, outside CI
     make crossings    # block benches and the threshold at the crossings, outside CI
     make blocks       # block benches on the schematic at every corner, outside CI
 
 .ci/run installs the Debian packages that it uses, runs `make test`, prints the
-pending list and its own run time.
+pending list and its own run time. `make test` runs the configurations side by side
+and prints each one's log and run time.
 
 ## Layout of the repository
 

@@ -20,9 +20,9 @@ firing with the input quiet and adds the `margin` pins to it.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in | analog input | burst from the 50 ohm line, DC-blocked on chip |
 | clk | input | 500 MHz, 50 ps edges |
-| en | input | high enables the macro and starts a calibration, low powers the analog down and resets the logic |
+| en | input | high enables the macro and starts a calibration, low powers the bias down and resets the logic; a low pulse shorter than the filter's edge (3.3 to 7.6 ns over the corners) is ignored |
 | margin[4:0] | input | threshold above the quiet level in string steps, static while `en` is high |
-| detect | output | burst present, valid while `ready` is high |
+| detect | output | burst present, valid while `ready` is high, held low while `cal_err` is high |
 | ready | output | calibration done |
 | code[5:0] | output | trimmed string code, margin included |
 | cal_err | output | the search left the string, or code plus margin passed 63 |
@@ -33,17 +33,28 @@ The outputs each drive one gate of the power manager.
 
 ### Enable and calibration
 
-When `en` rises the bias presets the squaring gate to the g'm peak of a replica unit,
-starts its reference and raises `bias_ok` about 50 to 75 ns later, once the supply is
-above its trip point. The logic is held in reset until both `en` and `bias_ok` are high,
-and then releases on the second clock edge. It waits 96 cycles for the servo and the
-gate bias to settle, then runs a 6-step binary search from the MSB, one step every 16
-cycles. The comparator takes two adjacent decisions near the end of each step, and the
-later one counts, because the comparator is clocked at the pin and the logic through
-its own clock tree. The result is the lowest code at which the comparator stops
-firing. `margin` is added, the sum is saturated at 63, and the comparator latch is
-cleared. One more step takes fresh decisions at the final code, and `ready` rises about
-450 ns after `en`.
+The pin `en` drives only an RC filter of about 4 ns and a Schmitt trigger, which clear
+a latch. The latch output `en_int` is the internal enable of the bias and the reset of
+the logic. It rises with `en` once the bias's delay capacitors are empty, and a low
+pulse on `en` either leaves it high or drops it for long enough that those capacitors
+empty, so the macro then recalibrates in full. A pulse shorter than the filter's edge
+is ignored: the edge lies between 4.9 and 5.0 ns at the pin at tt in the whole macro,
+and between 7.1 and 7.6 ns at ss_cold and 3.3 and 3.4 ns at ff_hot on the bias alone.
+A pulse of 10 ns or more recalibrates at every corner.
+
+When `en_int` rises the bias presets the squaring gate to the g'm peak of a replica
+unit, starts its reference and raises `bias_ok` about 60 to 80 ns later, once the
+supply is above its trip point. The logic is held in reset until both `en_int` and
+`bias_ok` are high, and then releases on the second clock edge. Its clock enters
+through a static NAND with `en_int`, so nothing in it toggles in reset. The wait, the
+one-in-sixteen ring and the search run on that clock divided by two. After the wait
+the logic runs a 6-bit binary search from the MSB, one step every 16 cycles of `clk`.
+The comparator takes two adjacent decisions near the end of each step, and the later
+one counts, because the comparator is clocked at the pin and the logic through its own
+clock tree, up to 2.6 ns later at ss. The result is the lowest code at which the
+comparator stops firing. `margin` is added, the sum is saturated at 63, and the
+comparator latch is cleared. One more step takes fresh decisions at the final code,
+and `ready` rises about 450 to 475 ns after `en`.
 
 The input must be quiet from the rise of `en` until `ready` rises. A burst during the
 search raises the code (in the logic bench, on the model at tt, a 150 mV burst for
@@ -54,12 +65,12 @@ for a quiet input), so the macro then detects late or not at all.
 ### Listening
 
 Once `ready` is high the comparator decides on every rising edge of `clk`, and `detect`
-is its latched decision gated by `ready`. A 150 mV burst asserts `detect` within about
-8 ns, and `detect` falls about 12 ns after a burst ends. The search registers' clock is
-stopped while listening.
+is its latched decision gated by `ready` and by the absence of `cal_err`. A 150 mV
+burst asserts `detect` within about 9 ns, and `detect` falls about 12 ns after a burst
+ends. The search registers' clock is stopped while listening.
 
-A fall of `en` at any time clears `ready`, `detect` and the code at once, and the next
-rise recalibrates in full.
+A fall of `en_int` at any time clears `ready`, `detect` and the code at once, and its
+next rise recalibrates in full.
 
 ### Margin
 
@@ -74,9 +85,10 @@ against every margin code is in *Records on the model*.
 
 `cal_err` rises when the comparator fires at every code (the quiet level lies above the
 string), when it fires at no code (below the string), or when code plus margin passes 63.
-The code then sits at an end of the string and `detect` does not mean a burst. When the
-quiet level lies above the string, `detect` stays asserted on a quiet input, so the
-power manager must ignore `detect` while `cal_err` is high.
+The code then sits at an end of the string and the threshold is not trimmed, so
+`detect` is held low while `cal_err` is high. The power manager must treat `cal_err` as
+no squelch: keep the lane awake and recalibrate by pulsing `en` low for 10 ns or
+more.
 
 ## Results
 
