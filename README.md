@@ -59,7 +59,40 @@ The input must be quiet from the rise of `en` until `ready` rises.
 
 ## Results
 
-@RESULTS@
+The figures below come from the `signoff run` of .ci/run on a clean clone of commit
+f1ae00d on 2026-12-23. The core (squarer, replica, OTA and booster) is the netlist
+extracted from its layout, the bias, string and comparator are schematics with
+estimated wire loads, and the logic runs in Icarus through d_cosim. The power row runs
+the logic as kit cells. Every whole-macro bench calibrates with the input quiet and a
+margin of 13 before its bursts, and every burst starts from `sq` at rest.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function (150 mV flagged and held, 50 mV ignored) | 1 | 1 | 1 | 1 | met |
+| detect_time, slowest of four clock phases | 10 ns | 8.29 | 8.92 | 7.76 | met |
+| quiet_50mv, assertions in 200 ns of 50 mV | 0 | 0 | 0 | 0 | met |
+| release_time after 400 mV | 40 ns, stretch 25 | 13.3 | 11.5 | 13.3 | met, stretch met |
+| valid_time | 500 ns | 459 | 477 | 447 | met |
+| threshold_sigma, 30 mismatch samples | 8.33 mV | 7.77 | | | met |
+| vth_samples, each of the 30 samples | 65 to 115 mV | 93.1 to 129.1 | | | missed on 2 samples |
+| servo_pm (blocks' schematics, ideal bias currents) | 55 deg | 68.0 | 69.1 | 67.9 | met |
+| power while listening | 1.6 mW, stretch 1.0 | 0.873 | | | met, stretch met |
+| bias_pm | 55 deg | 122.0 | 122.8 | 118.7 | met |
+| bias_startup, vb from the g'm peak | 50 mV | 4.1 | 10.5 | 17.4 | met |
+| model_vth, model against transistors | 10 mV | 1.7 | 2.8 | 1.7 | met |
+| model_release, model against transistors | 2 ns | 0.01 | 1.92 | 0.07 | met |
+| late_tree, squelch with the logic 2.57 ns late | 1 | | 1 | | met |
+| en_pulse, pulses of 5 and 100 ns while listening | 1 | 1 | | | met |
+| servo_step overshoot, 15 mV step on vcm | 15 % | 4.6 | 6.9 | 3.3 | met |
+| logic_setup, worst of the flow's three corners | 0 ns | +0.070 | | | met |
+| logic_hold and logic_route | 0 ns, 0 | +0.203, 0 | | | met |
+
+The two samples above the window trimmed to codes 55 and 62, with their quiet `sq` 21
+and 24 LSB above `rep`, where the booster's fixed reference compresses the step. The
+comparator's offset (17.4 mV sigma against the project's 15 mV) and the CI time
+(3271 s on that clone, against 30 minutes) are also unmet. Every unmet item is in
+signoff/pending. That run ended in SIGNOFF FAIL on vth_samples, which was listed as
+pending after it. signoff/wsq_core.toml ended in SIGNOFF PASS.
 
 doc/datasheet.md is the datasheet. It holds every row of the specification and of the
 project with its limit, its figure at each corner, whether the figure comes from the
@@ -105,7 +138,17 @@ to the right, which LVS must catch). Its figures are in the datasheet.
 Bench `en_pulse` (at tt in CI) pulses `en` low while the macro listens, once at the
 filter's edge and once for 100 ns, and sends a 150 mV burst after each. `make en_pulse`
 runs one pulse of each of five widths across the edge at every corner (bench
-`en_sweep`, about 10 minutes of one core a width), outside CI. @ENSWEEP@
+`en_sweep`, about 10 minutes of one core a width), outside CI. It has been run in full
+at tt and for two widths each at ss_cold and ff_hot, on 2026-12-23 with the extracted
+core. Widths are at the pin.
+
+| Corner | Ignored | Full recalibration |
+|---|---|---|
+| tt | 3.1, 4.6, 4.65, 4.7, 4.9 ns | 5.0, 5.1, 6.1 ns |
+| ss_cold | 7.1 ns | 8.1 ns |
+| ff_hot | 3.3 ns | 3.6 ns |
+
+No width acted on part of the macro, and each burst after a pulse was flagged.
 
 ## Power-up with en high
 

@@ -92,49 +92,65 @@ more.
 
 ## Results
 
-All figures below come from the `signoff run` of the CI run of 2026-12-22 on a clean
-clone of commit 41a88dd, whose circuits, logic and benches are those of this
-datasheet. The analog blocks are their schematics with estimated wire loads, except the
-core (squarer, replica, OTA and booster), which is the netlist extracted from its
-layout with capacitance only. The calibration logic runs in Icarus through d_cosim.
-Every whole-macro bench enables the macro, calibrates with the input quiet and then
-sends its bursts, with a margin of 13.
+All figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean
+clone of commit f1ae00d, whose circuits, logic and benches are those of this
+datasheet, except that bench `en_pulse` and the analog run of bench `power` took steps
+of at most 40 ps and 50 ps throughout, where they now take free steps while the input
+is quiet (`signoff sim` runs at tt of the later commit gave the same en_pulse outcomes and
+0.8020 against 0.8023 mW for the analog blocks). The analog blocks are their
+schematics with estimated wire loads, except the core (squarer, replica, OTA and
+booster), which is the netlist extracted from its layout with capacitance only. The
+calibration logic runs in Icarus through d_cosim. Every whole-macro bench enables the
+macro, calibrates with the input quiet and then sends its bursts, with a margin of 13,
+and every burst starts at least 150 ns after the one before, from `sq` at rest.
 
 ### Rows of the specification
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
 | function (150 mV flagged and held, 50 mV ignored) | 1 | 1 | 1 | 1 | transistors, extracted core | met |
-| detect_time (slowest of four clock phases) | 10 ns | 7.80 | 8.41 | 7.75 | transistors, extracted core | met |
+| detect_time (slowest of four clock phases) | 10 ns | 8.29 | 8.92 | 7.76 | transistors, extracted core | met |
 | quiet_50mv (assertions in 200 ns of 50 mV) | 0 | 0 | 0 | 0 | transistors, extracted core | met |
 | release_time after 400 mV | 40 ns, stretch 25 | 13.3 | 11.5 | 13.3 | transistors, extracted core | met, stretch met |
-| valid_time | 500 ns | 449 | 463 | 437 | transistors, extracted core | met |
-| threshold_sigma, 30 mismatch samples | 8.33 mV | 2.39 | | | transistors, extracted core | met |
-| servo_pm | 55 deg | 68.0 | 69.1 | 67.9 | extracted core | met |
-| power while listening | 1.6 mW, stretch 1.0 | 0.850 | | | transistors, logic as kit cells | met, stretch met |
+| valid_time | 500 ns | 459 | 477 | 447 | transistors, extracted core | met |
+| threshold_sigma, 30 mismatch samples | 8.33 mV | 7.77 | | | transistors, extracted core | met |
+| servo_pm | 55 deg | 68.0 | 69.1 | 67.9 | blocks' schematics, ideal bias currents | met |
+| power while listening | 1.6 mW, stretch 1.0 | 0.873 | | | transistors, logic as kit cells | met, stretch met |
 | bias_pm | 55 deg | 122.0 | 122.8 | 118.7 | schematic | met |
 | bias_startup (vb from the g'm peak) | 50 mV | 4.1 | 10.5 | 17.4 | schematic | met |
-| model_vth (model against transistors) | 10 mV | 2.9 | 5.2 | 2.9 | model and transistors | met |
+| model_vth (model against transistors) | 10 mV | 1.7 | 2.8 | 1.7 | model and transistors | met |
 | logic_bench (failed checks) | 0 | 0 | | | model, Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | model, Icarus | met |
-| logic_setup | 0 ns | -0.21 | | | routed logic | missed |
-| logic_hold | 0 ns | 0.134 | | | routed logic | met |
+| logic_setup | 0 ns | +0.070 | | | routed logic | met |
+| logic_hold | 0 ns | +0.203 | | | routed logic | met |
 | logic_route (violations) | 0 | 0 | | | routed logic | met |
 
 The logic rows are taken once. The flow times the routed logic at ss_n40C_1v60,
 ss_100C_1v60 and ff_n40C_1v95, one corner at a time, with a 5% derate, and gives the
-worst of the three (setup -0.21, -0.08 and +0.64 ns). In the mismatch run every sample
-trimmed, to codes 24 to 51, and the threshold lay between 91.9 and 102.7 mV.
+worst of the three (setup +0.070, +0.209 and +0.645 ns). The servo probe breaks the
+loop at `vload` on the blocks' schematics with ideal bias currents, and bench
+`servo_step` below runs the same loop through the extracted core with the real bias.
+The power is 0.802 mW for the analog blocks and 0.071 mW for the logic. The logic's
+share rose from 0.048 mW because the divider of its search clock keeps toggling while
+listening.
 
 ### Rows of the project
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
+| vth_samples, each of the 30 mismatch samples | 65 to 115 mV | 93.1 to 129.1 | | | transistors, extracted core | missed on 2 samples |
 | vth_corners, threshold without mismatch | 65 to 115 mV | 96.7 | 93.2 | 100.3 | transistors, extracted core | met |
-| model_vth_window, the model's threshold | 65 to 115 mV | 99.6 | 98.5 | 103.1 | model | met |
+| late_tree, squelch with the logic's clock 2.57 ns late | 1 | | 1 | | transistors, extracted core | met |
+| late_tree_valid | 500 ns | | 476 | | transistors, extracted core | met |
+| en_pulse, pulses of 5.0 and 100 ns while listening | 1 | 1 | | | transistors, extracted core | met |
+| en_pulse_partial, restarts of part of the macro | 0 | 0 | | | transistors, extracted core | met |
+| servo_step_overshoot, 15 mV step on vcm | 15 % | 4.6 | 6.9 | 3.3 | extracted core, real bias | met |
+| servo_step_settling, to 2 mV | 100 ns | 21.3 | 19.2 | 21.5 | extracted core, real bias | met |
+| model_vth_window, the model's threshold | 65 to 115 mV | 98.4 | 96.1 | 101.9 | model | met |
+| model_release, model against transistors | 2 ns | 0.01 | 1.92 | 0.07 | model and transistors | met |
 | noise_sq, at the comparator input | 2 mV | 1.34 | 1.27 | 1.42 | .noise, extracted core (an estimate) | met |
-| bias_vb_mismatch, worst of 30 samples | 50 mV | 21.0 | | | schematic | met |
-| lsb_mismatch, sigma over mean of 30 samples | 0.03 | 0.020 | | | schematic | met |
+| bias_vb_mismatch, worst of 30 samples | 50 mV | 23.9 | | | schematic | met |
+| lsb_mismatch, sigma over mean of 30 samples | 0.03 | 0.019 | | | schematic | met |
 | sq_rep_sigma, quiet sq minus rep, 30 samples | 35 mV | 33.3 | | | extracted core | met |
 | comp_offset_sigma, 30 samples | 15 mV | 17.4 | | | schematic | missed |
 | comp_decision at 0.67 and 0.95 V common mode | 0.5 ns | 0.35 | 0.47 | 0.32 | schematic | met |
@@ -142,17 +158,29 @@ trimmed, to codes 24 to 51, and the threshold lay between 91.9 and 102.7 mV.
 
 Each figure is the worst that its bench gives at that corner. The trimmed code was 38 at
 every corner without mismatch, and the model chose 39, one code higher, at every corner.
+In the mismatch run the samples trimmed to codes 20 to 62. 28 of them lay between 93.1
+and 106.3 mV. Sample 7 trimmed to code 55 and read 118.4 mV, and sample 15 trimmed to
+code 62 and read 129.1 mV. Their quiet `sq` sits 21 and 24 LSB above `rep`, where the
+booster's fixed reference compresses the step, so the input-referred threshold rises
+with the offset. Runs of both samples at 50 ps throughout trimmed to 55 and 61, so the
+figures are the circuit's and not the free time steps'. The threshold reading is
+quantised by the comparator's 2 ns period, 1.2 mV on the 0.6 mV/ns ramp.
+
+The model's release is compared at code 37 with the comparator deciding every cycle,
+after 60 ns at 150 mV and 40 ns at 400 mV. Both are quantised by the 2 ns clock. At
+ss_cold the model releases one edge earlier than the transistors after both bursts
+(6.27 and 10.27 ns against 8.19 and 12.17 ns).
 
 ### Planted faults
 
 Each is a patch in tests/faults applied to a copy of the project, and `signoff run`
-must see its row fail.
+must see its row fail. In the same run all four were caught.
 
 | Fault | Row that must fail | Caught |
 |---|---|---|
-| R_L of the squarer drawn 63 um long instead of 105 um | model_vth_window | caught, 116.5 to 127.1 mV at the three corners |
+| R_L of the squarer drawn 63 um long instead of 105 um | model_vth_window | caught, 115.3 to 124.7 mV at the three corners |
 | C_c of the servo drawn at a tenth of its area | servo_pm | caught, 40.2 to 42.0 deg |
-| margin sum wraps at 64 instead of saturating | logic_bench | caught, 14 failures |
+| margin sum wraps at 64 instead of saturating | logic_bench | caught, 8 failures |
 | a via left out under every jog to the right of the core (signoff/wsq_core.toml) | lvs | caught by LVS |
 
 ### The core alone
@@ -168,28 +196,34 @@ CI run it ended in SIGNOFF PASS, with DRC and LVS clean.
 
 ### Threshold and model
 
-The model bench characterises the blocks at each corner, fits the squarer's law
-GAIN ms / (1 + GAIN ms / STEP_MAX) on the 70, 100 and 150 mV bursts (ms is the mean
-square at the pin), and takes the quiet levels with the comparator deciding as it does
+The model bench characterises the blocks at each corner, with every burst 150 ns after
+the one before and its base held within 2 mV of rest. It fits the squarer's law
+GAIN ms / (1 + (GAIN ms / STEP_MAX)^KNEE)^(1/KNEE) on the 70, 100 and 150 mV bursts (ms
+is the mean square at the pin), with KNEE set by the 400 mV step, and the fall of `sq`
+as a lag ahead of a fall time, both set by the 150 mV step's times to half and to a
+quarter of itself. It takes the quiet levels with the comparator deciding as it does
 in the search and while listening. The table gives what it measured.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | step on sq for 70 mV (mV) | 40.6 | 50.4 | 32.2 |
-| step on sq for 100 mV (mV) | 76.4 | 89.8 | 61.6 |
-| step on sq for 150 mV (mV) | 143.4 | 147.8 | 123.6 |
-| step on sq for 400 mV (mV) | 286.1 | 253.2 | 294.5 |
-| string LSB at sq (mV) | 5.16 | 5.78 | 4.44 |
-| rise of sq to 63%, 150 mV (ns) | 5.49 | 5.03 | 5.41 |
-| recovery after 400 mV (ns) | 10.2 | 10.0 | 9.6 |
-| en to bias_ok (ns) | 58.4 | 72.7 | 47.4 |
+| step on sq for 100 mV (mV) | 78.9 | 92.9 | 63.6 |
+| step on sq for 150 mV (mV) | 148.6 | 153.9 | 127.8 |
+| step on sq for 400 mV (mV) | 297.0 | 263.7 | 303.7 |
+| KNEE of the law | 1.54 | 1.30 | 1.55 |
+| string LSB at sq (mV) | 5.16 | 5.77 | 4.44 |
+| rise of sq to 63%, 150 mV (ns) | 5.57 | 5.10 | 5.47 |
+| fall of sq to half and a quarter, 150 mV (ns) | 4.92, 8.66 | 5.08, 9.28 | 4.50, 7.97 |
+| recovery after 400 mV (ns) | 11.8 | 11.4 | 10.4 |
+| en to bias_ok (ns) | 67.4 | 84.6 | 54.6 |
 | comparator offset, two decisions in 32 ns (mV) | 0.20 | 0.21 | 0.80 |
 | comparator decision time (ns) | 0.32 | 0.45 | 0.25 |
 
 The model trims one code higher than the transistors at every corner, so its
-threshold is 2.9 to 5.2 mV high. The quiet levels are means over a window, while the
+threshold is 1.7 to 2.8 mV high. The quiet levels are means over a window, while the
 comparator decides on the instant value after its own kickback, which the mean does not
-hold (note *Quiet level seen by the search*).
+hold (note *Quiet level seen by the search*). en to `bias_ok` includes the 4 to 8 ns of
+the enable filter, which the model does not hold separately.
 
 
 ## Records on the model
@@ -242,8 +276,12 @@ the ends of the string (the logic bench does).
 
 Long bursts of 20 us at 150 mV and at 400 mV each raised `detect` once and held it to
 the end. It fell 4.3 to 4.5 ns after the 150 mV burst ended and 8.5 to 10.3 ns after the
-400 mV burst. The model has nothing slower than its recovery time constant, so these
-records check its law and the logic, not a slow drift of the circuit.
+400 mV burst. These records were taken with the model as it was before its fall was
+fitted to the transistors, which release 6.2 to 8.2 ns after 150 mV and 12.1 to 12.2 ns
+after 400 mV at code 37 (row model_release), so their release times are that older
+model's and not the circuit's. `make model-records` has not been run since. The model
+has nothing slower than its fall, so these records check its law and the logic, not a
+slow drift of the circuit.
 
 With the noise of the table below drawn at each decision, the model took 10^5
 decisions with the input quiet and 10^5 during a 50 mV burst at each corner after a
@@ -277,27 +315,22 @@ below 100 MHz, so the estimate counts decisions and bounds the number of events.
 
 Each of these stands in signoff/pending with its figure.
 
-- The logic misses setup at ss_n40C_1v60 by 0.21 ns (row logic_setup). The enables of
-  its two integrated clock gates come from flops behind a gate, 0.9 ns later in the
-  tree than the gates' own clock pins. Five attempts are recorded in the note *Logic
-  timing at ss_n40C_1v60*.
-- The comparator takes `clk` at the macro's pin, while the logic's registers are
-  clocked through the routed tree, 1.3 to 1.5 ns later at ss. `cmp_en` is held for two
-  cycles so that one decision is always taken whole, but co-simulation has no tree
-  delay, so no bench of ours runs the late case.
+- Two of the 30 mismatch samples read 118.4 and 129.1 mV, above the 115 mV of row
+  vth_samples. Their quiet `sq` sits more than 20 LSB above `rep`, and the booster's
+  reference is a fixed divider, so the step compresses there.
 - The comparator's offset is 17.4 mV sigma against the project's 15 mV. It is trimmed
   out with the rest of the quiet level, so it costs trim range, not accuracy.
 - The comparator draws 85 uA at tt and puts 4 to 7 mV of ripple on `vth`, over the
   plan's 60 uA and 2 mV. The model bench measures its mean effect while listening.
 - `vb` settles in 115 to 150 ns after `en`, against 100 ns in the plan. The first
   search decision comes about 260 ns after `en`.
-- With the quiet level above the top of the string, `cal_err` is set and `detect` stays
-  asserted on a quiet input.
-- On a 400 ns supply ramp with `en` tied high, `bias_ok` pulses high at 0.97 V before
-  the reference runs. The logic restarts on its last rise and the calibration stands.
-- Not simulated: the supply drop along the core's rails (capacitance-only extraction), a
-  short low pulse on `en` while listening, and the release time of the extreme
-  mismatch samples with the booster's fixed reference.
+- On a 400 ns supply ramp with `en` tied high, `bias_ok` rises once at tt, at 1.38 V.
+  ss_cold and ff_hot have not been run.
+- With `en` low only the bias and the logic's clock are off. The squarer's and
+  replica's dividers, the booster's reference and the comparator's followers stay on.
+- CI took 3271 s on 8 cores against its 30-minute aim.
+- Not simulated: the supply drop along the core's rails (capacitance-only extraction)
+  and the release time of the extreme mismatch samples.
 
 
 ## Plots

@@ -25,3 +25,11 @@ At 3 both samples matched the 50 ps run within 0.02 mV and trimmed the same code
 The reading itself is quantised by the comparator's 2 ns period, 1.2 mV at 0.6 mV/ns.
 On seed 7 a run at 20 ps throughout read 101.52 mV against 100.33 mV at 50 ps, so a
 sample whose crossing falls near a comparator edge can move by one edge with the step.
+
+In the CI run of f1ae00d two samples trimmed far above the rest, to codes 55 and 62
+(seeds 7 and 15 at tt). Their decks were run again by hand with signoff's start-up file
+(ngbehavior=hsa), once as run and once at 50 ps throughout with the same options: they
+trimmed to 55 and 55, and to 62 and 61. The free steps moved seed 15 by one code, and
+the far trims are the circuit's. Without the start-up file both decks trimmed to 44 and
+32, so every hand run of a deck from a run folder needs SPICE_USERINIT_DIR pointed at
+signoff's spice folder.
