@@ -599,3 +599,68 @@ test belongs to the second version and is on the pending list.
      - medium
      - As DR-35.
      - As DR-35.
+
+Review of the second version's first part as built
+--------------------------------------------------
+
+One reviewer read the specification, the plan and the project as built for the
+divided search clock, the internal enable, the measurements' new rules and the
+model's release. The reviewer ran Icarus benches of their own on the logic (the
+logic's clock delayed by 0 to 4 ns in 0.1 ns steps against a comparator on the pin's
+clock, and drops of ``en_int`` or ``bias_ok`` at 110 points of a calibration) and fed
+edited records to the measurement. No ngspice run was made, so the latch in the bias
+was read, not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5-1
+     - The release after 400 mV was read at the first fall of ``detect``. A
+       record whose ``detect`` fell 4 ns after the burst, rose again and fell
+       for good 49 ns after it gave 4.55 ns and ok.
+     - medium
+     - The release is the last fall within 45 ns of the burst's end, and a
+       ``detect`` still high then gives no figure. A record that ends sooner
+       fails.
+     - tests/measure.test: a release that chatters, one stuck high, a record
+       that ends too soon.
+   * - R5-2
+     - ``nan`` and ``inf`` passed as numbers, so a record with ``nan`` in
+       ``detect`` during the 50 mV burst gave no false detect.
+     - low
+     - The record reader and the figures of the command benches take only
+       plain decimal numbers.
+     - tests/measure.test and tests/model.test, a ``nan`` in each.
+   * - R5-3
+     - The 50 mV burst's length was never checked, so a deck that held it for
+       20 ns still counted false detects.
+     - low
+     - false_detects is withheld unless the burst lasts 199 ns or more.
+     - tests/measure.test, a 20 ns burst.
+   * - R5-4
+     - The late-tree squelch deck held 1.4 ns against the 2.44 to 2.57 ns that
+       the flow reports at ss_n40C_1v60, and no row read it.
+     - medium
+     - The deck takes 2.57 ns, the latest search register, and rows late_tree
+       and late_tree_valid read it at ss_cold.
+     - Rows late_tree and late_tree_valid.
+   * - R5-5
+     - The model refused a ``detect`` within 5 ns of its ramp's first point,
+       the transistor measurement within 10 ns of the ramp's 10 mV crossing.
+     - low
+     - The model takes the same rule, from the same crossing.
+     - tests/model.test, the envelope's start.
+
+The reviewer found the late comparator decisions at every delay from 0 to 4 ns (codes,
+``cal_err`` and a low ``detect`` after ``ready`` right in every case), every drop of
+``en_int`` or ``bias_ok`` during the wait, the search, the final step and listening
+(each a full recalibration), the final step's decode of ``cmp_en`` and ``cmp_clr``, the
+saturating sum, the constraints and the flow's hooks sound on reading or in their
+benches. The shorter wait than the plan's timing table is as recorded in the note
+*Stale comparator decision at ready*.
