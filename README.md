@@ -60,7 +60,7 @@ The input must be quiet from the rise of `en` until `ready` rises.
 ## Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone of commit
-f1ae00d on 2026-12-23. The core (squarer, replica, OTA and booster) is the netlist
+0137407 on 2026-12-23, with an empty HOME. The core (squarer, replica, OTA and booster) is the netlist
 extracted from its layout, the bias, string and comparator are schematics with
 estimated wire loads, and the logic runs in Icarus through d_cosim. The power row runs
 the logic as kit cells. Every whole-macro bench calibrates with the input quiet and a
@@ -90,9 +90,9 @@ margin of 13 before its bursts, and every burst starts from `sq` at rest.
 The two samples above the window trimmed to codes 55 and 62, with their quiet `sq` 21
 and 24 LSB above `rep`, where the booster's fixed reference compresses the step. The
 comparator's offset (17.4 mV sigma against the project's 15 mV) and the CI time
-(3271 s on that clone, against 30 minutes) are also unmet. Every unmet item is in
-signoff/pending. That run ended in SIGNOFF FAIL on vth_samples, which was listed as
-pending after it. signoff/wsq_core.toml ended in SIGNOFF PASS.
+(2233 s on that clone, against 30 minutes) are also unmet. Every unmet item is in
+signoff/pending, and that run ended in SIGNOFF OPEN. signoff/wsq_core.toml ended in
+SIGNOFF PASS, and each configuration's planted faults were caught.
 
 doc/datasheet.md is the datasheet. It holds every row of the specification and of the
 project with its limit, its figure at each corner, whether the figure comes from the

@@ -93,11 +93,9 @@ more.
 ## Results
 
 All figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean
-clone of commit f1ae00d, whose circuits, logic and benches are those of this
-datasheet, except that bench `en_pulse` and the analog run of bench `power` took steps
-of at most 40 ps and 50 ps throughout, where they now take free steps while the input
-is quiet (`signoff sim` runs at tt of the later commit gave the same en_pulse outcomes and
-0.8020 against 0.8023 mW for the analog blocks). The analog blocks are their
+clone of commit 0137407, whose circuits, logic and benches are those of this datasheet.
+The figures equal those of the CI run of f1ae00d to the digits given, except the power
+(0.873 mW in both), which took fixed steps there. The analog blocks are their
 schematics with estimated wire loads, except the core (squarer, replica, OTA and
 booster), which is the netlist extracted from its layout with capacitance only. The
 calibration logic runs in Icarus through d_cosim. Every whole-macro bench enables the
@@ -328,7 +326,7 @@ Each of these stands in signoff/pending with its figure.
   ss_cold and ff_hot have not been run.
 - With `en` low only the bias and the logic's clock are off. The squarer's and
   replica's dividers, the booster's reference and the comparator's followers stay on.
-- CI took 3271 s on 8 cores against its 30-minute aim.
+- CI took 2233 s on 8 cores against its 30-minute aim.
 - Not simulated: the supply drop along the core's rails (capacitance-only extraction)
   and the release time of the extreme mismatch samples.
 
