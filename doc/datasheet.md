@@ -94,8 +94,8 @@ more.
 
 All figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean
 clone of commit 0137407, whose circuits, logic and benches are those of this datasheet.
-The figures equal those of the CI run of f1ae00d to the digits given, except the power
-(0.873 mW in both), which took fixed steps there. The analog blocks are their
+The figures equal those of the CI run of f1ae00d to the digits given, in which bench
+`en_pulse` and the power bench's analog run still took bounded steps throughout. The analog blocks are their
 schematics with estimated wire loads, except the core (squarer, replica, OTA and
 booster), which is the netlist extracted from its layout with capacitance only. The
 calibration logic runs in Icarus through d_cosim. Every whole-macro bench enables the
