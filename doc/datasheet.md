@@ -342,4 +342,5 @@ Each of these stands in signoff/pending with its figure.
 ![wsq_core layout](wsq_core_layout.png)
 
 The plots are made by `make plots` with gnuplot from the data in doc/plots/data, which
-`make plot-data` takes from the out folder of a `signoff run` (doc/plots/data.tcl).
+`make plot-data` takes from the out folder of a `signoff run` (doc/plots/data.tcl). The
+data here comes from the CI run of 0137407.
