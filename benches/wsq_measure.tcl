@@ -265,10 +265,9 @@ proc wsq::rest_offset {times sq quiet start} {
 }
 
 # A burst that starts with sq off its quiet level gives no figure.
-proc wsq::from_rest {times sq quiet burst} {
+proc wsq::from_rest {offset burst} {
     variable rest_band
     lassign $burst start - peak
-    set offset [wsq::rest_offset $times $sq $quiet $start]
     if {abs($offset) > $rest_band} {
         wsq::note [format "the %.0f mV burst at %.1f ns starts with sq %.2f mV off its quiet level, outside %.1f mV" \
             [expr {$peak * 1e3}] [expr {$start * 1e9}] [expr {$offset * 1e3}] [expr {$rest_band * 1e3}]]
@@ -328,7 +327,7 @@ proc wsq::squelch {path} {
         if {abs($offset) > abs($worst_offset)} {
             set worst_offset $offset
         }
-        set rested([lindex $burst 0]) [wsq::from_rest $times $wave(sq) $quiet $burst]
+        set rested([lindex $burst 0]) [wsq::from_rest $offset $burst]
         if {!$rested([lindex $burst 0])} {
             set ok 0
         }
