@@ -130,30 +130,30 @@ test: unit signoff
 unit: rtl
 	tclsh tests/all.tcl
 
-# The configurations run side by side, each into its own log, printed in turn with its
-# time. signoff starts its runs in the order of the rows, the locked ones first, so with
-# one run a core the long benches of the project's rows start last and end the run
-# alone. The whole macro's configuration takes twice as many runs as the machine has
-# cores, which lets them share the cores from the start. signoff also shares its cores
-# evenly among the planted faults, and this lets the model bench's three corners run
-# side by side under its fault.
+# The configurations run one after the other, each on every core, so that no more
+# simulations run at once than the machine has cores. The whole macro's configuration
+# goes first because it holds the longest runs. Each configuration's wall and CPU
+# minutes (user plus system of signoff and every simulation under it) are printed with
+# its log.
 CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 2 )))
+SIGNOFF_JOBS ?= $(CORES)
+SIGNOFF_ORDER := signoff/wensquelch.toml $(filter-out signoff/wensquelch.toml,$(CONFIGS))
 
 signoff: rtl cells layout
 	@mkdir -p build/ci
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(SIGNOFF_ORDER); do \
 		name=$$(basename $$config .toml); rm -f build/ci/$$name.*; \
-		jobs=$(SIGNOFF_JOBS); [ $$name = wensquelch ] || jobs=2; \
-		( start=$$(date +%s); $(SIGNOFF) run -j $$jobs $$config > build/ci/$$name.log 2>&1; \
-		  echo $$? > build/ci/$$name.status; echo $$(( $$(date +%s) - start )) > build/ci/$$name.seconds ) & \
-	done; wait; \
-	status=0; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
+		/usr/bin/time -f "%e %U %S" -o build/ci/$$name.time \
+			$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/ci/$$name.log 2>&1; \
+		code=$$?; \
 		echo "== signoff run $$config"; cat build/ci/$$name.log; \
-		echo "== $$config: $$(cat build/ci/$$name.seconds) s, exit $$(cat build/ci/$$name.status)"; \
-		[ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
-	done; exit $$status
+		tail -n 1 build/ci/$$name.time | awk -v config=$$config -v code=$$code \
+			'{ printf "== %s: %.1f minutes wall, %.1f CPU minutes, exit %d\n", config, $$1 / 60, ($$2 + $$3) / 60, code }'; \
+		[ $$code = 0 ] || status=1; \
+	done; \
+	cat build/ci/*.time | awk 'NF == 3 { wall += $$1; cpu += $$2 + $$3 } \
+		END { printf "== signoff, all configurations: %.1f minutes wall, %.1f CPU minutes\n", wall / 60, cpu / 60 }'; \
+	exit $$status
 
 clean:
 	rm -rf build

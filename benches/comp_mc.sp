@@ -41,7 +41,9 @@ vclr clr 0 0
 xcomp inp vth clk cmp_en clr q vdd vss wsq_comp
 cq q 0 8f
 
-.tran 5p 126n 0 10p
+* 20 ps steps at most gave the same offsets as 10 ps within 0.01 mV on four samples at
+* tt, in half the time; 50 ps moved them by one 2 mV cycle.
+.tran 5p 126n 0 20p
 .save v(vdd) v(rep) v(vth) v(inp_ref) v(clk) v(q)
 
 .control
