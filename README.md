@@ -192,8 +192,9 @@ signoff/pending, which CI prints.
     make blocks       # block benches on the schematic at every corner, outside CI
 
 .ci/run installs the Debian packages that it uses, runs `make test`, prints the
-pending list and its own run time. `make test` runs the configurations side by side
-and prints each one's log and run time.
+pending list and its own wall and CPU time. `make test` runs the configurations one
+after the other, each on every core, so that no more simulations run at once than the
+machine has cores, and prints each one's log with its wall and CPU minutes.
 
 ## Layout of the repository
 
