@@ -12,8 +12,9 @@ ren ensrc en 100
 * MACRO ANALOG
 * The squarer's and the replica's gate networks on vb are the loop's load.
 xbias en en_int vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
-xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
-xdac top rep bottom vth vss vss vdd vss vdd vss vdd vss wsq_dac
+xcore in vb vcm sq rep vth ib_ota ib_boost vdd vss wsq_core
+* Code 38, the trim at tt, where the booster's reference sits after a search
+xdac top rep bottom vth vss vdd vdd vss vss vdd vdd vss wsq_dac
 rin in 0 50
 cvth vth 0 20f
 cok bias_ok 0 5f

@@ -15,7 +15,12 @@ Xbrt2 brt ref 0 sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrb ref brb 0 sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrb2 brb 0 0 sky130_fd_pr__res_high_po w=0.35 l=50
 
-Xbooster sq ref ib vdd 0 wsq_booster
+* TRIMMED THRESHOLD
+* 13 LSB (66 mV at tt) above the quiet sq, through the string's output resistance
+Vmargin vth_tap half 66m
+Rvth vth_tap vth 5k
+
+Xbooster sq ref vth ib vdd 0 wsq_booster
 
 * LOAD UNIT
 * one unit of the squarer's load divider, so R_L is half of it at this corner

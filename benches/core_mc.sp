@@ -13,7 +13,13 @@ Iboost vdd ibb 10u
 Vin src 0 0
 Rsource src in 50
 
-Xcore in vb vcm sq rep ibo ibb vdd 0 wsq_core
+Xcore in vb vcm sq rep vth ibo ibb vdd 0 wsq_core
+
+* TRIMMED THRESHOLD
+* The search leaves vth 13 LSB (66 mV at tt) above each sample's own quiet sq, so the
+* string is stood in for by a source on sq and the string's output resistance.
+Vmargin vth_tap sq 66m
+Rvth vth_tap vth 5k
 
 * LOADS
 Csq sq 0 15f

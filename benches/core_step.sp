@@ -15,29 +15,39 @@ bline line 0 v = 2 * v(env) * sin(6.283185307e9 * 2.5 * time)
 rline line in 50
 rterm in 0 50
 
-xcore in vb vcm sq rep ibo ibb vdd 0 wsq_core
+xcore in vb vcm sq rep vth ibo ibb vdd 0 wsq_core
 
 * LOADS
-* The comparator's input and its route on sq, the string at code 20 on rep.
+* The comparator's input and its route on sq, the string at code 38 (the trim at tt)
+* on rep and on the booster's reference.
 csq sq 0 15f
-xdac top rep bottom vth 0 0 vdd 0 vdd 0 vdd 0 wsq_dac
+xdac top rep bottom vth 0 vdd vdd 0 0 vdd vdd 0 wsq_dac
 itop 0 top 8u
 ibottom bottom 0 8u
 cvth vth 0 10f
 
 * G'M PEAK OF ONE UNIT
 * Swept at the drain voltage that the squarer's PMOS diode leaves, about vdd - 0.8 V.
+* The gate is ramped 1 mV/ns in a transient, because a DC sweep of the whole extracted
+* core needed gmin stepping at every point. Each step starts from the last, and the
+* ramp's constant capacitive current drops out of the second derivative. The ramp runs
+* at reltol 1e-6, because at the default the second derivative is too noisy to place
+* the peak to 1 mV.
 vud ud 0 1
-vug ug 0 0.8
+vug ug 0 pwl(0 0.5 600n 1.1)
 xunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
+save v(vdd) i(vud) v(ug)
 op
 let vds = v(vdd) - 0.8
 set vds_value = "$&vds"
 alter vud dc = $vds_value
-dc vug 0.5 1.1 1m
+option reltol=1e-6
+tran 1n 600n 0 1n
+option reltol=1e-3
+linearize i(vud) v(ug)
 let gm2 = deriv(deriv(-i(vud)))
 let k = 10
 let kmax = 10

@@ -25,18 +25,20 @@ rterm in 0 50
 
 * ANALOG CHAIN
 xbias en en_int vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
-xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
+xcore in vb vcm sq rep vth ib_ota ib_boost vdd vss wsq_core
 xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd vss wsq_dac
 xcomp sq vth clk cmp_en clr q vdd vss wsq_comp
 
 * CODE
-* set in the control block to the trim that a calibration with margin 13 reaches
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
+* Set in the control block to the trim that a calibration with margin 13 reaches. The
+* first operating point is taken at code 63, because with vth under the quiet sq the
+* booster's PMOS half conducts and holds sq down.
+vcode0 code0 0 {vdd}
+vcode1 code1 0 {vdd}
+vcode2 code2 0 {vdd}
+vcode3 code3 0 {vdd}
+vcode4 code4 0 {vdd}
+vcode5 code5 0 {vdd}
 
 * COMPARATOR IN RESET
 * With clk low the tail is off, so sq and vth see the isolation resistors, the biased

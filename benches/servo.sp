@@ -25,7 +25,7 @@ Rsource src in 50
 Xsquarer in vb vload sq vdd 0 wsq_squarer
 Xreplica vb vload rep vdd 0 wsq_replica
 Xota rep vcm vdrive ibo vdd 0 wsq_ota
-Xbooster sq bref ibb vdd 0 wsq_booster
+Xbooster sq bref vth ibb vdd 0 wsq_booster
 Xbrt vdd brt 0 sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrt2 brt bref 0 sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrb bref brb 0 sky130_fd_pr__res_high_po w=0.35 l=50
@@ -37,15 +37,16 @@ Vprobe vdrive vload dc 0 ac 0
 Iprobe 0 vdrive dc 0 ac 0
 
 * STRING AND COMPARATOR ON REP
-* Code 20 puts vth on rep. The clock is held low for the operating point, which leaves
+* Code 38, the trim at tt, where the booster's reference sits after a search. The clock
+* is held low for the operating point, which leaves
 * the StrongARM in reset with its input pair as the load.
 Xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd 0 wsq_dac
 Vcode0 code0 0 0
-Vcode1 code1 0 0
+Vcode1 code1 0 {vdd}
 Vcode2 code2 0 {vdd}
 Vcode3 code3 0 0
-Vcode4 code4 0 {vdd}
-Vcode5 code5 0 0
+Vcode4 code4 0 0
+Vcode5 code5 0 {vdd}
 Xcomp sq vth clk cmp_en 0 q vdd 0 wsq_comp
 Vclk clk 0 0
 Vcmp_en cmp_en 0 {vdd}

@@ -18,7 +18,7 @@ xbias en en_int vb top bottom vcm_bias ib_ota ib_boost bias_ok vdd vss wsq_bias
 vcm_step vcm vcm_bias pwl(0 0 {t_step} 0 {t_step+100p} {vstep})
 
 * CORE ON A QUIET INPUT
-xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
+xcore in vb vcm sq rep vth ib_ota ib_boost vdd vss wsq_core
 rin in 0 50
 
 * STRING, TREE AND COMPARATOR ON REP

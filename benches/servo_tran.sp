@@ -22,16 +22,16 @@ Gbottom bottom 0 step 0 8u
 Vin src 0 0
 Rsource src in 50
 
-Xcore in vb vcm sq rep ibo ibb vdd 0 wsq_core
+Xcore in vb vcm sq rep vth ibo ibb vdd 0 wsq_core
 
 * STRING AND COMPARATOR ON REP
 Xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd 0 wsq_dac
 Vcode0 code0 0 0
-Vcode1 code1 0 0
+Vcode1 code1 0 {vdd}
 Vcode2 code2 0 {vdd}
 Vcode3 code3 0 0
-Vcode4 code4 0 {vdd}
-Vcode5 code5 0 0
+Vcode4 code4 0 0
+Vcode5 code5 0 {vdd}
 Xcomp sq vth clk cmp_en 0 q vdd 0 wsq_comp
 Vclk clk 0 0
 Vcmp_en cmp_en 0 {vdd}

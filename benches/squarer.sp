@@ -20,7 +20,13 @@ Bcarrier car 0 v=v(env)*sin(6.283185307*fc*time) + v(envslow)*sin(6.283185307*fs
 Vac src car dc 0 ac 1
 Rsource src in 50
 
-Xcore in vb vcm sq rep ibo ibb vdd 0 wsq_core
+Xcore in vb vcm sq rep vth ibo ibb vdd 0 wsq_core
+
+* TRIMMED THRESHOLD
+* The string at the trim of a part without offset, 13 LSB (66 mV at tt) above rep, with
+* the string's output resistance.
+Vmargin vth_tap rep 66m
+Rvth vth_tap vth 5k
 
 * LOADS
 * comparator input and route on sq, string and tree stand-in on rep

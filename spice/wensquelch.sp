@@ -9,7 +9,7 @@
 
 * ANALOG BLOCKS
 xbias en en_int vb top bottom vcm ib_ota ib_boost bias_ok vdd vss wsq_bias
-xcore in vb vcm sq rep ib_ota ib_boost vdd vss wsq_core
+xcore in vb vcm sq rep vth ib_ota ib_boost vdd vss wsq_core
 xdac top rep bottom vth code0 code1 code2 code3 code4 code5 vdd vss wsq_dac
 xcomp sq vth clk cmp_en cmp_clr cmp vdd vss wsq_comp
 

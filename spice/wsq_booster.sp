@@ -1,11 +1,13 @@
-.subckt wsq_booster sq ref ibias vdd vss
+.subckt wsq_booster sq ref vth ibias vdd vss
 
 * BIAS MIRRORS
-* 10 uA in, two 5 uA sources out
+* 10 uA in, 5 uA sinks and 1.25 uA PMOS fingers out
 XMb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbr pref ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbs pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn ref ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbf shift ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr3 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,6 +18,22 @@ XMps1 ngate pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMps2 ngate pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMps3 ngate pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMps4 ngate pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc1 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc2 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc3 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc4 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc5 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc6 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COPY OF VTH
+* A matched NMOS follower and diode at 2.5 uA each, both sources on shift, so their
+* drops cancel and pcopy sits at vth while it sources the PMOS diode's 5 uA. vth is a
+* string tap behind switches and drives only the follower's gate. The pair is NMOS
+* because pcopy must follow vth up to the top code at ss_cold, where a PMOS follower
+* would need vth plus its V_SG above 1.62 V.
+XMf shift vth vdd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMc pcopy pcopy shift vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpc pcopy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * NMOS DIODE ON REF
 * The output gate is taken I_B R_n below the diode's gate, so the output sits in
@@ -23,11 +41,11 @@ XMps4 ngate pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMnd ndrain ngate ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrn ngate ndrain vss sky130_fd_pr__res_high_po w=0.35 l=80
 
-* PMOS DIODE ON REF
-* The diode sits in its own n-well tied to ref. With the well on vdd its threshold
-* reaches 0.74 V at ss_cold and pgate leaves the 5 uA sink no headroom.
-XMpd pdrain pgate ref ref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xrp pdrain pgate vss sky130_fd_pr__res_high_po w=0.35 l=40
+* PMOS DIODE ON THE COPY OF VTH
+* The diode sits in its own n-well tied to its source for headroom at ss_cold.
+* R_p is shorter than R_n because vth already sits the trim margin above the quiet sq.
+XMpd pdrain pgate pcopy pcopy sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xrp pdrain pgate vss sky130_fd_pr__res_high_po w=0.35 l=18
 
 * OUTPUTS ON SQ
 XMno vdd ndrain sq vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -3,17 +3,17 @@
 .include wsq_ota.sp
 .include wsq_booster.sp
 
-.subckt wsq_core in vb vcm sq rep ib_ota ib_boost vdd vss
+.subckt wsq_core in vb vcm sq rep vth ib_ota ib_boost vdd vss
 Xsquarer in vb vload sq vdd vss wsq_squarer
 Xreplica vb vload rep vdd vss wsq_replica
 Xota rep vcm vload ib_ota vdd vss wsq_ota
-Xbooster sq bref ib_boost vdd vss wsq_booster
+Xbooster sq bref vth ib_boost vdd vss wsq_booster
 
 * BOOSTER REFERENCE
-* The booster's diodes take the difference of its two bias currents, up to 0.5 uA at
-* ss_cold. They sit on a divider of their own, because on vcm that current pulled the
-* bias block's divider about 30 mV low. bref moves by 10 to 22 mV instead, which shifts
-* only the booster's onset.
+* The booster's NMOS diode takes the difference of a 5 uA source and a 5 uA sink. It
+* sits on a divider of their own, because on vcm that difference pulled the bias
+* block's divider about 30 mV low. bref moves by a few tens of mV instead, which shifts
+* only the NMOS half's onset.
 Xbrt vdd brt vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrt2 brt bref vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrb bref brb vss sky130_fd_pr__res_high_po w=0.35 l=50
