@@ -66,84 +66,89 @@ cq q vss 14f
 .control
 set num_threads=1
 save v(vdd) v(q) v(sq) v(vth) v(rep)
-op
-let high = v(vdd)
-let half = high / 2
-let sigma_mv = 37.6
-let detect_worst = -1
-let release_worst = -1
-let seen = 0
-let index = 0
 
-while index lt 2
-  let sign = 1 - 2 * index
-  let shift = 3 * sigma_mv * sign / 1000
+* Values that must outlive a plot are kept as variables, because every op and tran
+* starts a new plot and the vectors of the last one go out of reach.
+op
+let value = v(vdd)
+set high = "$&value"
+set detect_worst = -1
+set release_worst = -1
+set seen = 0
+
+foreach sign 1 -1
+  let value = 3 * 37.6e-3 * $sign
+  set shift = "$&value"
 
   * OFFSET
   * Two operating points at code 63 give the slope of sq against vmove.
-  let bit = 0
-  while bit lt 6
-    alter vcode$&bit dc = $&high
-    let bit = bit + 1
+  foreach bit 0 1 2 3 4 5
+    alter vcode$bit dc = $high
   end
   alter vmove dc = 0
   op
-  let base = v(sq) - v(rep)
+  let value = v(sq) - v(rep)
+  set base = "$&value"
   alter vmove dc = 1
   op
-  let slope = v(sq) - v(rep) - base
-  let move = (shift - base) / slope
-  alter vmove dc = $&move
+  let value = ($shift - $base) / (v(sq) - v(rep) - $base)
+  alter vmove dc = $&value
 
   * SEARCH
   * Six decisions as the logic takes them, each an operating point with the comparator
   * in reset, against the comparator's own offset of under 1 mV without mismatch. The
   * booster acts at each trial code, so a decision that it turned is found here too.
-  let found = 0
-  let step = 32
-  while step ge 1
-    let trial = found + step
-    let bit = 0
-    let rest = trial
-    while bit lt 6
-      let level = high * (rest - 2 * floor(rest / 2))
-      alter vcode$&bit dc = $&level
-      let rest = floor(rest / 2)
-      let bit = bit + 1
+  set found = 0
+  foreach step 32 16 8 4 2 1
+    let value = $found + $step
+    set trial = "$&value"
+    foreach bit 0 1 2 3 4 5
+      let level = $high * (floor($trial / 2^$bit) - 2 * floor($trial / 2^($bit + 1)))
+      alter vcode$bit dc = $&level
     end
     op
     if v(vth) le v(sq)
-      let found = trial
+      set found = $trial
     end
-    let step = step / 2
   end
-  let bit = 0
-  while bit lt 6
-    alter vcode$&bit dc = 0
-    let bit = bit + 1
+  foreach bit 0 1 2 3 4 5
+    alter vcode$bit dc = 0
   end
   op
   if v(vth) le v(sq)
-    let found = found + 1
+    let value = $found + 1
+    set found = "$&value"
   end
-  let code = found + 13
-  if code gt 63
-    let code = 63
-  end
-  let bit = 0
-  let rest = code
-  while bit lt 6
-    let level = high * (rest - 2 * floor(rest / 2))
-    alter vcode$&bit dc = $&level
-    let rest = floor(rest / 2)
-    let bit = bit + 1
+
+  * The booster's pull on sq with vth at the first tap above it moves the trim.
+  foreach bit 0 1 2 3 4 5
+    let level = $high * (floor($found / 2^$bit) - 2 * floor($found / 2^($bit + 1)))
+    alter vcode$bit dc = $&level
   end
   op
-  let quiet_mv = 1000 * (v(sq) - v(rep))
-  let margin_mv = 1000 * (v(vth) - v(sq))
+  let value = 1000 * (v(sq) - v(rep))
+  set at_found = "$&value"
+
+  let value = $found + 13
+  if value gt 63
+    let value = 63
+  end
+  set code = "$&value"
+  foreach bit 0 1 2 3 4 5
+    let level = $high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vcode$bit dc = $&level
+  end
+  op
+  let value = 1000 * (v(sq) - v(rep))
+  set quiet = "$&value"
+  let value = 1000 * (v(vth) - v(sq))
+  set margin = "$&value"
+  let value = $quiet - $at_found
+  set pull = "$&value"
 
   * BURSTS
   tran 10p 200n 0 20p
+  let half = $high / 2
   let before = -1
   let t_detect = -1
   let t_high = -1
@@ -162,34 +167,35 @@ while index lt 2
   if t_high gt 0 and t_release gt 160e-9 and q_end ge 0 and q_end lt half
     let release_ns = 1e9 * (t_release - 160e-9)
   end
-  echo "sign $&sign: code $&code, quiet sq $&quiet_mv mV from rep, vth $&margin_mv mV above it"
-  echo "sign $&sign: detect $&detect_ns ns, release $&release_ns ns"
+  echo "sign $sign: code $code, quiet sq $quiet mV from rep, vth $margin mV above it"
+  echo "sign $sign: sq $pull mV under its quiet level with vth at the tap found"
+  echo "sign $sign: detect $&detect_ns ns, release $&release_ns ns"
   if detect_ns gt 0 and release_ns gt 0
-    let seen = seen + 1
-    if detect_ns gt detect_worst
-      let detect_worst = detect_ns
+    let value = $seen + 1
+    set seen = "$&value"
+    if detect_ns gt $detect_worst
+      set detect_worst = "$&detect_ns"
     end
-    if release_ns gt release_worst
-      let release_worst = release_ns
+    if release_ns gt $release_worst
+      set release_worst = "$&release_ns"
     end
   end
-  if index eq 0
-    let code_plus = code
-    let quiet_plus_mv = quiet_mv
+  if $sign gt 0
+    set code_plus = $code
+    set quiet_plus = $quiet
   else
-    let code_minus = code
-    let quiet_minus_mv = quiet_mv
+    set code_minus = $code
+    set quiet_minus = $quiet
   end
-  let index = index + 1
 end
 
-echo "code_plus = $&code_plus"
-echo "code_minus = $&code_minus"
-echo "quiet_plus_mv = $&quiet_plus_mv"
-echo "quiet_minus_mv = $&quiet_minus_mv"
-if seen eq 2
-  echo "offset_detect_ns = $&detect_worst"
-  echo "offset_release_ns = $&release_worst"
+echo "code_plus = $code_plus"
+echo "code_minus = $code_minus"
+echo "quiet_plus_mv = $quiet_plus"
+echo "quiet_minus_mv = $quiet_minus"
+if $seen eq 2
+  echo "offset_detect_ns = $detect_worst"
+  echo "offset_release_ns = $release_worst"
 end
 .endc
 .end

@@ -45,14 +45,28 @@ cok bias_ok vss 5f
 .control
 set num_threads=1
 save v(rep)
-tran 50p 1100n 0 100p
+
+* Free steps up to 590 ns and again from 1200 ns, 50 ps at most in between. The tail
+* to 2.8 us is slow, so free steps hold it well, and its last 100 ns give the final
+* value. ngspice reads nostepsizelimit again at resume.
+set nostepsizelimit
+stop when time > 590n
+tran 50p 2800n
+unset nostepsizelimit
+delete all
+stop when time > 1200n
+resume
+set nostepsizelimit
+delete all
+resume
+
 meas tran rep_drift_a avg v(rep) from=600n to=700n
 meas tran rep_before avg v(rep) from=700n to=800n
-meas tran rep_after avg v(rep) from=1000n to=1100n
-meas tran rep_peak max v(rep) from=800n to=1100n
+meas tran rep_after avg v(rep) from=2700n to=2800n
+meas tran rep_peak max v(rep) from=800n to=2800n
 let step = rep_after - rep_before
 let step_mv = 1000 * step
-let drift_mv = 1000 * (rep_before - rep_drift_a)
+let drift_mv = 1000 * abs(rep_before - rep_drift_a)
 echo "rep_step_mv = $&step_mv"
 echo "rep_drift_mv = $&drift_mv"
 
