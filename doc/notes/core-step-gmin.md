@@ -6,5 +6,5 @@ stepping, so the sweep took minutes.
 
 Fix: the gate is ramped 1 mV/ns in a transient and the result linearised at 1 ns,
 so each point starts from the last. At the default reltol the second derivative was
-noisy enough to move the peak to 0.82 V; at reltol 1e-6 for the ramp alone it reads
-0.81 V, the value of the DC sweep.
+noisy enough to move the peak to 0.82 V on the extracted core at tt; at reltol 1e-6
+for the ramp alone it reads 0.81 V there, as the schematic does.
