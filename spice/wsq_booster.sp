@@ -26,11 +26,13 @@ XMpc5 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMpc6 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COPY OF VTH
-* A matched NMOS follower and diode at 2.5 uA each, both sources on shift, so their
-* drops cancel and pcopy sits at vth while it sources the PMOS diode's 5 uA. vth is a
-* string tap behind switches and drives only the follower's gate. The pair is NMOS
-* because pcopy must follow vth up to the top code at ss_cold, where a PMOS follower
-* would need vth plus its V_SG above 1.62 V.
+* A matched NMOS follower and diode at about 2.5 uA each, both sources on shift, so
+* their drops cancel and pcopy follows vth while it sources the PMOS diode's 5 uA. vth
+* is a string tap behind switches and drives only the follower's gate. The pair is NMOS
+* because pcopy must follow vth up to code 63 at ss_cold, where vth plus a PMOS
+* follower's V_SG leaves its source no headroom under 1.62 V. pcopy sits 15 to 39 mV
+* above vth over the corners, because the sixth finger's half width only roughly
+* balances the fingers' channel-length modulation.
 XMf shift vth vdd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc pcopy pcopy shift vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpc pcopy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -42,8 +44,13 @@ XMnd ndrain ngate ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 Xrn ngate ndrain vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * PMOS DIODE ON THE COPY OF VTH
-* The diode sits in its own n-well tied to its source for headroom at ss_cold.
-* R_p is shorter than R_n because vth already sits the trim margin above the quiet sq.
+* The diode sits in its own n-well tied to its source for headroom at ss_cold. R_p is
+* shorter than R_n because vth already sits the trim margin above the quiet sq, so the
+* onset follows each part's own quiet level. During the search the output conducts
+* only where vth is near or under sq, and there it pulls sq down toward vth plus
+* I_B R_p but never under vth. With vth at the tap that the search settles on, sq
+* sat at most 3.8 mV under its quiet level at plus and minus 3 sigma of offset, under
+* one LSB (offset_corner at ss_cold and ff_hot).
 XMpd pdrain pgate pcopy pcopy sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xrp pdrain pgate vss sky130_fd_pr__res_high_po w=0.35 l=18
 

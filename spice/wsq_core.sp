@@ -10,10 +10,10 @@ Xota rep vcm vload ib_ota vdd vss wsq_ota
 Xbooster sq bref vth ib_boost vdd vss wsq_booster
 
 * BOOSTER REFERENCE
-* The booster's NMOS diode takes the difference of a 5 uA source and a 5 uA sink. It
-* sits on a divider of their own, because on vcm that difference pulled the bias
-* block's divider about 30 mV low. bref moves by a few tens of mV instead, which shifts
-* only the NMOS half's onset.
+* The booster's NMOS diode takes the difference of a 5 uA source and a 5 uA sink, up
+* to 1.4 uA at ss_cold. It sits on a divider of its own, because on vcm that current
+* pulled the bias block's divider low. bref sits 62 mV under vdd/2 at ss_cold, which
+* shifts only the NMOS half's onset.
 Xbrt vdd brt vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrt2 brt bref vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xbrb bref brb vss sky130_fd_pr__res_high_po w=0.35 l=50
