@@ -47,10 +47,11 @@ Xrn ngate ndrain vss sky130_fd_pr__res_high_po w=0.35 l=80
 * The diode sits in its own n-well tied to its source for headroom at ss_cold. R_p is
 * shorter than R_n because vth already sits the trim margin above the quiet sq, so the
 * onset follows each part's own quiet level. During the search the output conducts
-* only where vth is near or under sq, and there it pulls sq down toward vth plus
-* I_B R_p but never under vth. With vth at the tap that the search settles on, sq
-* sat at most 3.8 mV under its quiet level at plus and minus 3 sigma of offset, under
-* one LSB (offset_corner at ss_cold and ff_hot).
+* only where vth is near or under sq, and there it pulls sq toward vth. Its current
+* grows with sq - vth, so sq - vth still rises as vth falls and a decision keeps its
+* sign. With vth at the first tap above the quiet sq, sq sat at most 3.8 mV under its
+* quiet level at plus and minus 3 sigma of offset, under one LSB (offset_corner at
+* ss_cold and ff_hot), so the trim moves by at most one code.
 XMpd pdrain pgate pcopy pcopy sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xrp pdrain pgate vss sky130_fd_pr__res_high_po w=0.35 l=18
 
