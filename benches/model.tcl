@@ -290,19 +290,23 @@ if t_back > 0
 end
 
 * RELEASE
-* The comparator decides every cycle at code 37, as while listening. Each figure is
-* printed only if the comparator fired at the end of its burst.
+* The comparator decides every cycle at code 37, as while listening. As in the squelch
+* measurement, the release is the last fall of cmp within 45 ns of the burst's end.
+* Each figure is printed only if the comparator fired at the end of its burst and is
+* low at the window's end.
 meas tran cmp_150 find v(xdut.cmp) at=859n
 meas tran cmp_400 find v(xdut.cmp) at=1049n
+meas tran cmp_150_after find v(xdut.cmp) at=905.5n
+meas tran cmp_400_after find v(xdut.cmp) at=1095.5n
 let t_off_150 = -1
 let t_off_400 = -1
-meas tran t_off_150 when v(xdut.cmp)=\$&half fall=1 from=860.5n to=1000n
-meas tran t_off_400 when v(xdut.cmp)=\$&half fall=1 from=1050.5n to=1100n
-if cmp_150 > half and t_off_150 > 0
+meas tran t_off_150 when v(xdut.cmp)=\$&half fall=LAST from=860.5n to=905.5n
+meas tran t_off_400 when v(xdut.cmp)=\$&half fall=LAST from=1050.5n to=1095.5n
+if cmp_150 > half and cmp_150_after < half and t_off_150 > 0
   let release_150_ns = 1e9 * t_off_150 - 860.5
   echo \"release_150_ns = \$&release_150_ns\"
 end
-if cmp_400 > half and t_off_400 > 0
+if cmp_400 > half and cmp_400_after < half and t_off_400 > 0
   let release_400_ns = 1e9 * t_off_400 - 1050.5
   echo \"release_400_ns = \$&release_400_ns\"
 end

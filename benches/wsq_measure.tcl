@@ -10,6 +10,8 @@ namespace eval wsq {
     variable rest_lead 1e-9         ;# window ends this far before a burst's half-peak start
     variable ramp_start_window 10e-9
     variable release_window 45e-9   ;# detect must stay low from its last fall to here
+    variable tail_window 150e-9     ;# the record goes on this long after the 400 mV burst
+    variable listen_window 10e-9    ;# the 50 mV burst is counted this long past its end
     variable quiet_burst 199e-9     ;# the 50 mV burst is held for 200 ns
     variable notes {}
 }
@@ -143,7 +145,8 @@ proc wsq::max_of {values} {
 
 # BURSTS
 # A burst is a stretch of envelope above 10 mV; start and end are where it crosses
-# half its own peak. Returns {start end peak} triples in time order.
+# half its own peak, and onset is the last sample before the start at which it was
+# within 1% of zero. Returns {start end peak onset} in time order.
 proc wsq::bursts {times envelope} {
     set result {}
     set inside 0
@@ -177,7 +180,14 @@ proc wsq::burst_edges {times values} {
     set edges [wsq::crossings $times $values [expr {$peak / 2.0}]]
     set start [lindex $edges 0]
     set end [lindex $edges end-1]
-    return [list $start $end $peak]
+    set onset [lindex $times 0]
+    foreach time $times value $values {
+        if {$time >= $start} break
+        if {$value <= 0.01 * $peak} {
+            set onset $time
+        }
+    }
+    return [list $start $end $peak $onset]
 }
 
 # Burst whose peak is nearest the one asked for, in volts.
@@ -296,6 +306,10 @@ proc wsq::record {path {names {env detect ready en cal_err}}} {
 # wsq::notes says why.
 proc wsq::squelch {path} {
     variable notes
+    variable release_window
+    variable tail_window
+    variable listen_window
+    variable quiet_burst
     set notes {}
     set record [wsq::record $path {env detect ready en cal_err sq}]
     array set wave [dict get $record signals]
@@ -307,8 +321,11 @@ proc wsq::squelch {path} {
     set burst50 [wsq::pick_burst $bursts 0.05]
     set burst400 [wsq::pick_burst $bursts 0.40]
     lassign [lindex $bursts150 0] start150 end150
-    lassign $burst50 start50 end50
-    lassign $burst400 start400 end400
+    lassign $burst50 start50 end50 - onset50
+    lassign $burst400 start400 end400 - onset400
+    if {$end_time < $end400 + $tail_window} {
+        error "the record ends [format %.1f [expr {($end_time - $end400) * 1e9}]] ns after the 400 mV burst"
+    }
 
     set t_en [wsq::first_edge $en_edges rise 0 $end_time]
     set t_ready [wsq::first_edge $ready_edges rise 0 $end_time]
@@ -335,46 +352,38 @@ proc wsq::squelch {path} {
     dict set figures rest_offset_mv [expr {$worst_offset * 1e3}]
 
     # calibration done before the first burst, without error
-    if {$t_ready eq "" || $t_ready > $start150} {
+    set calibrated [expr {$t_ready ne "" && $t_ready <= $start150}]
+    if {!$calibrated} {
+        wsq::note "ready is not up before the first 150 mV burst"
         set ok 0
-        set quiet_fires -1
-    } else {
-        set quiet_fires [wsq::count_edges $detect_edges rise $t_ready $start150]
-        if {[wsq::value_at $times $wave(detect) $t_ready] >= $logic_level} {
-            incr quiet_fires
-        }
-        if {[wsq::value_at $times $wave(cal_err) $start150] >= $logic_level} {
-            set ok 0
-        }
-    }
-    dict set figures quiet_fires $quiet_fires
-    if {$quiet_fires != 0} {
+    } elseif {[wsq::value_at $times $wave(cal_err) $start150] >= $logic_level} {
         set ok 0
     }
 
-    # 150 mV: every burst flagged within 10 ns, the slowest one reported. The
-    # bursts start at different phases of the clock. The first is held to its end.
+    # 150 mV: every burst flagged within 10 ns of the envelope's onset and held to its
+    # end, the slowest one reported. The bursts start at different phases of the clock.
     set t_detect ""
     set flagged 1
     set timed 1
     foreach burst $bursts150 {
-        lassign $burst start end
-        set rise [wsq::first_edge $detect_edges rise $start $end]
-        if {$rise eq "" || [wsq::value_at $times $wave(detect) $start] >= $logic_level} {
+        lassign $burst start end - onset
+        set rise [wsq::first_edge $detect_edges rise $onset $end]
+        if {$rise eq "" || [wsq::value_at $times $wave(detect) $onset] >= $logic_level} {
             wsq::note [format "the 150 mV burst at %.1f ns is not flagged" [expr {$start * 1e9}]]
             set flagged 0
             continue
+        }
+        if {[wsq::count_edges $detect_edges fall $rise $end] > 0} {
+            wsq::note [format "detect falls during the 150 mV burst at %.1f ns" [expr {$start * 1e9}]]
+            set ok 0
         }
         if {!$rested($start)} {
             set timed 0
             continue
         }
-        set delay [expr {($rise - $start) * 1e9}]
+        set delay [expr {($rise - $onset) * 1e9}]
         if {$t_detect eq "" || $delay > $t_detect} {
             set t_detect $delay
-        }
-        if {$start == $start150 && [wsq::count_edges $detect_edges fall $rise $end] > 0} {
-            set ok 0
         }
     }
     if {!$flagged} {
@@ -387,53 +396,16 @@ proc wsq::squelch {path} {
         }
     }
 
-    # 50 mV: no assertion while it lasts, nor 10 ns after, counted only while the
-    # macro is shown to listen
-    set listen_end [expr {$end50 + 10e-9}]
-    set listening 1
-    if {![wsq::held $times $wave(ready) $logic_level $start50 $listen_end 1]} {
-        wsq::note "ready is not high through the 50 mV burst"
-        set listening 0
-    }
-    if {![wsq::held $times $wave(cal_err) $logic_level $start50 $listen_end 0]} {
-        wsq::note "cal_err is not low through the 50 mV burst"
-        set listening 0
-    }
-    if {!$flagged} {
-        wsq::note "the 150 mV bursts were not all flagged, so the 50 mV burst proves nothing"
-        set listening 0
-    }
-    if {!$rested($start50)} {
-        set listening 0
-    }
-    variable quiet_burst
-    if {$end50 - $start50 < $quiet_burst} {
-        wsq::note [format "the 50 mV burst lasts %.1f ns, not 200" [expr {($end50 - $start50) * 1e9}]]
-        set listening 0
-    }
-    if {$listening} {
-        set false_detects [wsq::count_edges $detect_edges rise $start50 $listen_end]
-        if {[wsq::value_at $times $wave(detect) $start50] >= $logic_level} {
-            incr false_detects
-        }
-        dict set figures false_detects $false_detects
-        if {$false_detects != 0} {
-            set ok 0
-        }
-    } else {
-        set ok 0
-    }
-
-    # 400 mV: release after the burst ends, at the last fall of detect in a window that
-    # reaches past the limit, so a detect that falls and comes back counts from its
-    # final fall, and one still high at the window's end gives no figure
-    variable release_window
+    # 400 mV: flagged, then released after the burst ends, at the last fall of detect in
+    # a window that reaches past the limit, so a detect that falls and comes back counts
+    # from its final fall, and one still high at the window's end gives no figure
     set release_end [expr {$end400 + $release_window}]
-    if {$release_end > $end_time} {
-        error "the record ends [format %.1f [expr {($end_time - $end400) * 1e9}]] ns after the 400 mV burst"
-    }
-    set rise400 [wsq::first_edge $detect_edges rise $start400 $end400]
-    if {$rise400 ne "" && $rested($start400)} {
+    set rise400 [wsq::first_edge $detect_edges rise $onset400 $end400]
+    set flagged400 [expr {$rise400 ne "" && [wsq::value_at $times $wave(detect) $onset400] < $logic_level}]
+    if {!$flagged400} {
+        wsq::note "the 400 mV burst is not flagged"
+        set ok 0
+    } elseif {$rested($start400)} {
         set fall400 ""
         foreach {at kind} $detect_edges {
             if {$kind eq "fall" && $at >= $end400 && $at <= $release_end} {
@@ -445,6 +417,84 @@ proc wsq::squelch {path} {
         } elseif {$fall400 ne "" && [wsq::count_edges $detect_edges fall $rise400 $end400] == 0} {
             dict set figures t_release_ns [expr {($fall400 - $end400) * 1e9}]
         }
+    }
+
+    # 50 mV: no assertion while it lasts, nor 10 ns after, counted only while the
+    # macro is shown to listen, which takes a 150 mV burst from rest flagged after it
+    set listen_end [expr {$end50 + $listen_window}]
+    set listening 1
+    if {![wsq::held $times $wave(ready) $logic_level $onset50 $listen_end 1]} {
+        wsq::note "ready is not high through the 50 mV burst"
+        set listening 0
+    }
+    if {![wsq::held $times $wave(cal_err) $logic_level $onset50 $listen_end 0]} {
+        wsq::note "cal_err is not low through the 50 mV burst"
+        set listening 0
+    }
+    if {!$flagged} {
+        wsq::note "the 150 mV bursts were not all flagged, so the 50 mV burst proves nothing"
+        set listening 0
+    }
+    set proof 0
+    foreach burst $bursts150 {
+        if {[lindex $burst 3] > $listen_end && $rested([lindex $burst 0])} {
+            set proof 1
+        }
+    }
+    if {!$proof} {
+        wsq::note "no 150 mV burst from rest follows the 50 mV burst, so it proves nothing"
+        set listening 0
+    }
+    if {!$rested($start50)} {
+        set listening 0
+    }
+    if {$end50 - $start50 < $quiet_burst} {
+        wsq::note [format "the 50 mV burst lasts %.1f ns, not 200" [expr {($end50 - $start50) * 1e9}]]
+        set listening 0
+    }
+    if {$listening} {
+        set false_detects [wsq::count_edges $detect_edges rise $onset50 $listen_end]
+        if {[wsq::value_at $times $wave(detect) $onset50] >= $logic_level} {
+            incr false_detects
+        }
+        dict set figures false_detects $false_detects
+        if {$false_detects != 0} {
+            set ok 0
+        }
+    } else {
+        set ok 0
+    }
+
+    # quiet input: detect rises in every stretch after ready, each burst with its
+    # release window and the 50 mV burst with its listening window aside, and one
+    # high at a stretch's start. Counted only when every burst was flagged.
+    if {$calibrated && $flagged && $flagged400} {
+        set stretches {}
+        set from $t_ready
+        foreach burst $bursts {
+            lassign $burst - end - onset
+            set until [expr {$burst eq $burst50 ? $end + $listen_window : $end + $release_window}]
+            if {$onset > $from} {
+                lappend stretches [list $from $onset]
+            }
+            set from [expr {max($from, $until)}]
+        }
+        lappend stretches [list $from $end_time]
+        set quiet_fires 0
+        foreach stretch $stretches {
+            lassign $stretch from until
+            incr quiet_fires [wsq::count_edges $detect_edges rise [expr {$from + 1e-15}] $until]
+            if {[wsq::value_at $times $wave(detect) $from] >= $logic_level} {
+                incr quiet_fires
+            }
+        }
+        dict set figures quiet_fires $quiet_fires
+        if {$quiet_fires != 0} {
+            wsq::note "detect rises $quiet_fires times on a quiet input after ready"
+            set ok 0
+        }
+    } else {
+        set ok 0
     }
 
     # valid time only when the first burst proves the calibration
@@ -459,7 +509,8 @@ proc wsq::squelch {path} {
 # Envelope amplitude at the first assertion of detect during a rising ramp, in mV. A
 # sample whose detect is already up at the ramp's start, or rises within
 # ramp_start_window of it, has a threshold under the ramp's first level and gives no
-# value, and so does one whose cal_err is high.
+# value, and so does one whose cal_err is high or whose detect rises only after the
+# ramp's peak, while it falls.
 proc wsq::vth {path} {
     variable ramp_start_window
     set record [wsq::record $path]
@@ -489,6 +540,11 @@ proc wsq::vth {path} {
     }
     if {$rise - $ramp_start <= $ramp_start_window} {
         error [format "detect rises %.2f ns after the ramp's start" [expr {($rise - $ramp_start) * 1e9}]]
+    }
+    set peak [wsq::max_of $wave(env)]
+    set peak_time [lindex $times [lsearch -exact -real $wave(env) $peak]]
+    if {$rise > $peak_time} {
+        error [format "detect rises %.2f ns after the ramp's peak" [expr {($rise - $peak_time) * 1e9}]]
     }
     return [dict create vth_in_mv [expr {[wsq::value_at $times $wave(env) $rise] * 1e3}]]
 }

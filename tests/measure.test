@@ -32,15 +32,15 @@ proc near {value expected tolerance} {
 # SQUELCH
 test squelch-1 {detect time, release and valid time of a good record} -body {
     set figures [wsq::squelch [wrdata_of squelch_ok]]
-    list [near [dict get $figures t_detect_ns] 5.95 0.01] \
+    list [near [dict get $figures t_detect_ns] 6.45 0.01] \
         [near [dict get $figures t_release_ns] 11.55 0.01] \
         [near [dict get $figures t_valid_ns] 380.0 0.01] \
-        [dict get $figures false_detects] [dict get $figures ok]
-} -result {1 1 1 0 1}
+        [dict get $figures false_detects] [dict get $figures quiet_fires] [dict get $figures ok]
+} -result {1 1 1 0 0 1}
 
 test supply-ramp-1 {a power-up record gives the squelch figures without a valid time} -body {
     set figures [wsq::figures supply_ramp [wrdata_of squelch_ok]]
-    list [near [dict get $figures t_detect_ns] 5.95 0.01] [dict get $figures ok] \
+    list [near [dict get $figures t_detect_ns] 6.45 0.01] [dict get $figures ok] \
         [dict exists $figures t_valid_ns]
 } -result {1 1 0}
 
@@ -69,6 +69,78 @@ test squelch-release-short-record {a record that ends before the release window 
     wsq::squelch $short
 } -returnCodes error -match glob -result {the record ends * ns after the 400 mV burst}
 
+test squelch-tail-short {a record that ends 100 ns after the 400 mV burst fails} -body {
+    set path [wrdata_of squelch_ok]
+    set channel [open $path r]
+    set lines [lrange [split [string trim [read $channel]] \n] 0 end-2]
+    close $channel
+    set time 1.1805e-06
+    lappend lines "$time 0 $time 0 $time 1.8 $time 1.8 $time 0 $time 0.9"
+    set short [makeFile [join $lines \n] short_tail.dat]
+    wsq::squelch $short
+} -returnCodes error -result {the record ends 100.0 ns after the 400 mV burst}
+
+# ONSET
+# The 150 mV bursts of squelch_ok rise from 0 to 150 mV in 1 ns, and the slowest is
+# flagged 5.95 ns after its half-peak.
+test squelch-onset {the detect time counts from the envelope's onset, not its half-peak} -body {
+    near [dict get [wsq::squelch [wrdata_of squelch_ok]] t_detect_ns] 6.45 0.01
+} -result 1
+
+# QUIET INPUT
+test quiet-1 {a 4 ns detect between two 150 mV bursts is counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_between]]
+    list [dict get $figures quiet_fires] [dict get $figures false_detects] [dict get $figures ok] \
+        [dict exists $figures t_valid_ns]
+} -result {1 0 0 0}
+
+test quiet-2 {a detect that returns 75 ns after its release is counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_return]]
+    list [dict get $figures quiet_fires] [near [dict get $figures t_release_ns] 12.5 0.01] \
+        [dict get $figures ok]
+} -result {1 1 0}
+
+test quiet-3 {a detect stuck high after the 400 mV burst is counted} -body {
+    set figures [wsq::squelch [wrdata_of squelch_release_stuck]]
+    list [dict get $figures quiet_fires] [dict get $figures ok]
+} -result {1 0}
+
+# DEAF AFTER THE LAST 150 mV BURST
+test deaf-late-1 {a macro deaf after the 50 mV burst gives no false-detect or quiet count} -body {
+    set figures [wsq::squelch [wrdata_of squelch_deaf_late]]
+    list [dict exists $figures false_detects] [dict exists $figures quiet_fires] \
+        [dict exists $figures t_release_ns] [dict get $figures ok] $wsq::notes
+} -result {0 0 0 0 {{the 150 mV burst at 1568.5 ns is not flagged} {the 400 mV burst is not flagged} {the 150 mV bursts were not all flagged, so the 50 mV burst proves nothing}}}
+
+test deaf-late-2 {an unflagged 400 mV burst clears ok} -body {
+    set figures [wsq::squelch [wrdata_of squelch_missed_400]]
+    list [dict exists $figures t_release_ns] [dict exists $figures quiet_fires] [dict get $figures ok] \
+        [dict exists $figures t_valid_ns] $wsq::notes
+} -result {0 0 0 0 {{the 400 mV burst is not flagged}}}
+
+test deaf-late-3 {no 150 mV burst after the 50 mV burst: not counted} -body {
+    set path [wrdata_of squelch_ok]
+    set wave [wsq::read_wave $path {env detect ready en cal_err sq}]
+    set out [open $path w]
+    foreach time [dict get $wave time] envelope [dict get $wave env] detect [dict get $wave detect] \
+            ready [dict get $wave ready] en [dict get $wave en] cal_err [dict get $wave cal_err] sq [dict get $wave sq] {
+        if {$time > 930e-9 && $time < 968e-9} {
+            set envelope 0
+            set detect 0
+        }
+        puts $out [join [list $time $envelope $time $detect $time $ready $time $en $time $cal_err $time $sq] " "]
+    }
+    close $out
+    set figures [wsq::squelch $path]
+    list [dict exists $figures false_detects] [dict get $figures ok] [lindex $wsq::notes end]
+} -result {0 0 {no 150 mV burst from rest follows the 50 mV burst, so it proves nothing}}
+
+# HOLD
+test hold-1 {a detect that drops within a later 150 mV burst fails} -body {
+    set figures [wsq::squelch [wrdata_of squelch_hold_late]]
+    list [dict get $figures ok] [dict exists $figures t_valid_ns] $wsq::notes
+} -result {0 0 {{detect falls during the 150 mV burst at 1072.0 ns}}}
+
 # 50 mV BURST LENGTH
 test squelch-short-50 {a 50 mV burst shorter than 200 ns gives no false-detect count} -body {
     set figures [wsq::squelch [wrdata_of squelch_short_50]]
@@ -82,7 +154,7 @@ test squelch-nan {a nan in the record fails} -body {
 
 test squelch-2 {a late detect fails and withholds the valid time} -body {
     set figures [wsq::squelch [wrdata_of squelch_slow]]
-    list [near [dict get $figures t_detect_ns] 12.45 0.01] [dict get $figures ok] \
+    list [near [dict get $figures t_detect_ns] 12.95 0.01] [dict get $figures ok] \
         [dict exists $figures t_valid_ns]
 } -result {1 0 0}
 
@@ -98,18 +170,18 @@ test squelch-4 {a detect of the wrong sense gives no detect or release time} -bo
 
 test squelch-5 {bursts are told apart by amplitude, not by order} -body {
     set figures [wsq::squelch [wrdata_of squelch_reordered]]
-    list [near [dict get $figures t_detect_ns] 3.55 0.01] \
+    list [near [dict get $figures t_detect_ns] 4.05 0.01] \
         [near [dict get $figures t_release_ns] 19.55 0.01] [dict get $figures ok]
-} -result {1 1 0}
+} -result {1 1 1}
 
 test squelch-phases-1 {the slowest of several 150 mV bursts is reported} -body {
     set figures [wsq::squelch [wrdata_of squelch_phases]]
-    list [near [dict get $figures t_detect_ns] 8.025 0.01] [dict get $figures ok]
+    list [near [dict get $figures t_detect_ns] 8.525 0.01] [dict get $figures ok]
 } -result {1 1}
 
 test squelch-phases-2 {the slowest burst wins when it comes first} -body {
     set figures [wsq::squelch [wrdata_of squelch_phases_reversed]]
-    list [near [dict get $figures t_detect_ns] 8.0 0.01] [dict get $figures ok]
+    list [near [dict get $figures t_detect_ns] 8.5 0.01] [dict get $figures ok]
 } -result {1 1}
 
 test squelch-phases-3 {a 150 mV burst that is never flagged fails and gives no detect time} -body {
@@ -121,7 +193,7 @@ test squelch-phases-3 {a 150 mV burst that is never flagged fails and gives no d
 # BURSTS FROM REST
 test rest-1 {bursts on the bench timeline, each from rest} -body {
     set figures [wsq::squelch [wrdata_of squelch_rest]]
-    list [near [dict get $figures t_detect_ns] 8.0 0.01] \
+    list [near [dict get $figures t_detect_ns] 8.5 0.01] \
         [near [dict get $figures t_release_ns] 12.5 0.01] \
         [near [dict get $figures t_valid_ns] 380.0 0.01] \
         [near [dict get $figures rest_offset_mv] 0.0 0.001] \
@@ -143,7 +215,7 @@ test rest-3 {a burst below rest is refused too, and the worst offset keeps its s
 
 test rest-4 {a 50 mV burst on a tail gives no false detect count} -body {
     set figures [wsq::squelch [wrdata_of squelch_tail_50]]
-    list [dict exists $figures false_detects] [near [dict get $figures t_detect_ns] 8.0 0.01] \
+    list [dict exists $figures false_detects] [near [dict get $figures t_detect_ns] 8.5 0.01] \
         [dict get $figures ok] [near [dict get $figures rest_offset_mv] 2.5 0.01]
 } -result {0 1 0 1}
 
@@ -173,7 +245,7 @@ test listen-1 {no ready: the 50 mV burst is not counted} -body {
 
 test listen-2 {cal_err rising during the 50 mV burst: not counted} -body {
     set figures [wsq::squelch [wrdata_of squelch_cal_err]]
-    list [dict exists $figures false_detects] [near [dict get $figures t_detect_ns] 8.0 0.01] \
+    list [dict exists $figures false_detects] [near [dict get $figures t_detect_ns] 8.5 0.01] \
         [dict get $figures ok] $wsq::notes
 } -result {0 1 0 {{cal_err is not low through the 50 mV burst}}}
 
@@ -259,6 +331,10 @@ test vth-8 {cal_err rising during the ramp gives no value} -body {
     wsq::vth [wrdata_of vth_cal_err_late]
 } -returnCodes error -result {cal_err is high after ready}
 
+test vth-10 {a detect that rises while the ramp falls from its peak gives no value} -body {
+    wsq::vth [wrdata_of vth_fall]
+} -returnCodes error -result {detect rises 0.55 ns after the ramp's peak}
+
 test vth-9 {a garbled record fails} -body {
     wsq::vth [file join $here cases garbled.dat]
 } -returnCodes error -match glob -result {*not a number*}
@@ -267,7 +343,7 @@ test vth-9 {a garbled record fails} -body {
 test main-1 {the command prints name = value lines} -body {
     set path [wrdata_of squelch_ok]
     exec tclsh [file join $here .. benches wsq_measure.tcl] squelch $path
-} -match glob -result {*t_detect_ns = 5.95*ok = 1*}
+} -match glob -result {*t_detect_ns = 6.45*ok = 1*}
 
 test main-3 {a withheld figure is explained on stderr, and the command exits zero} -body {
     set path [wrdata_of squelch_deaf]

@@ -100,6 +100,38 @@ test model-release-missing {a missing model release fails} -body {
     model::release_error "release_150_ns = 8.5\nrelease_400_ns = 12.5\n" "release_150_model_ns = 6.5\n"
 } -returnCodes error -result {no figure release_400_model_ns}
 
+# The RELEASE part of the characterisation deck, run by ngspice on a cmp made by a
+# source: it falls 4.5 ns after the 150 mV burst, returns and falls for good at 14.5 ns,
+# and after the 400 mV burst it falls at 9.5 ns, or stays high.
+proc release_log {tail} {
+    set text [model::char_deck $::root header.sp netlist.sp]
+    if {![regexp {\* RELEASE\n.*?(?=\.endc)} $text section]} {
+        error "no RELEASE part in the deck"
+    }
+    set path [makeFile "* release part of the characterisation deck
+vcmp xdut.cmp 0 pwl(0 0 820n 0 820.1n 1.8 865n 1.8 865.1n 0 868n 0 868.1n 1.8 875n 1.8 875.1n 0
++ 1040n 0 1040.1n 1.8 $tail)
+rcmp xdut.cmp 0 1k
+.control
+set num_threads=1
+tran 0.1n 1100n
+let half = 0.9
+$section.endc
+.end
+" release.sp]
+    return [exec ngspice -b $path 2>@1]
+}
+
+test model-release-last {the transistors' release counts from the last fall of cmp} -body {
+    set log [release_log "1060n 1.8 1060.1n 0"]
+    list [deck::figure $log release_150_ns] [deck::figure $log release_400_ns]
+} -result {14.55 9.55}
+
+test model-release-stuck {a cmp still high 45 ns after the burst gives no release} -body {
+    set log [release_log "1099n 1.8"]
+    list [deck::figure $log release_150_ns] [string match *release_400_ns* $log]
+} -result {14.55 0}
+
 # FIGURES FROM A LOG
 test deck-figure-known {a figure is read by its name} -body {
     deck::figure "step_70_v = 0.0406\nstep_100_v = 0.0789\n" step_100_v
