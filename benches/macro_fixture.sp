@@ -14,7 +14,11 @@ vm4 margin4 0 0
 * INPUT
 * env is the burst's peak at the pin. The line drives twice that from 50 ohm into
 * the lane's 50 ohm termination.
-bline line 0 v = 2 * v(env) * sin(6.283185307e9 * 2.5 * time)
+* The carrier runs 5000 ppm below 2.5 GHz, as a lane with spread-spectrum clocking
+* does at the bottom of its sweep. At exactly five times the clock every decision would
+* see the same carrier phase. Here the phase at a clock edge slips 9 degrees a period
+* and a full turn every 80 ns, so each burst meets the clock at its own phase.
+bline line 0 v = 2 * v(env) * sin(6.283185307e9 * 2.4875 * time)
 rline line in 50
 rterm in 0 50
 

@@ -9,13 +9,15 @@ ren en_src en 100
 * the one before has ended, so that sq is back at rest. The first 150 mV burst is held
 * for 60 ns. Three short ones follow, 0.5, 1 and 1.5 ns later in the clock period,
 * because the detect time depends on where the threshold crossing falls between
-* comparator edges.
+* comparator edges. The last of them comes after the 50 mV burst, to show that the
+* macro still listens, and the run goes on 150 ns past the 400 mV burst so that a
+* detect that returns after its release is seen.
 venv env 0 pwl(0 0 520n 0 521n 0.15 580n 0.15 581n 0
 + 730.5n 0 731.5n 0.15 750.5n 0.15 751.5n 0
 + 901n 0 902n 0.15 921n 0.15 922n 0
-+ 1071.5n 0 1072.5n 0.15 1091.5n 0.15 1092.5n 0
-+ 1242n 0 1243n 0.05 1442n 0.05 1443n 0
-+ 1592n 0 1593n 0.4 1632n 0.4 1633n 0)
++ 1072n 0 1073n 0.05 1272n 0.05 1273n 0
++ 1423.5n 0 1424.5n 0.15 1443.5n 0.15 1444.5n 0
++ 1594.5n 0 1595.5n 0.4 1634.5n 0.4 1635.5n 0)
 
 * ngspice lowers trtol to 1 when XSPICE devices are present. 3 is the value that held
 * the threshold bench's trim on a marginal mismatch sample.
@@ -25,53 +27,59 @@ venv env 0 pwl(0 0 520n 0 521n 0.15 580n 0.15 581n 0
 set num_threads=1
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(in) v(xdut.sq) v(xdut.vth)
 
-* Free steps while the input is quiet, and 20 ps at most from 10 ns before each burst
-* to 15 ns after it, and to the end after the 400 mV burst. ngspice reads
-* nostepsizelimit again at every resume, and a stop condition stays until deleted.
+* Free steps while the input is quiet, and 20 ps at most where a figure is read: from
+* 6 ns before each 150 mV burst to 14 ns after its onset, from 6 ns before the 50 mV
+* burst to 10 ns after it, and from 2.5 ns before the end of the 400 mV burst to 45 ns
+* after it. ngspice reads nostepsizelimit again at every resume, and a stop condition
+* stays until deleted.
 set nostepsizelimit
-stop when time > 510n
-tran 20p 1680n
+stop when time > 514n
+tran 20p 1786n
 unset nostepsizelimit
 delete all
-stop when time > 600n
-resume
-set nostepsizelimit
-delete all
-stop when time > 720n
-resume
-unset nostepsizelimit
-delete all
-stop when time > 767n
+stop when time > 534n
 resume
 set nostepsizelimit
 delete all
-stop when time > 891n
+stop when time > 724n
 resume
 unset nostepsizelimit
 delete all
-stop when time > 937n
+stop when time > 745n
 resume
 set nostepsizelimit
 delete all
-stop when time > 1061n
+stop when time > 895n
 resume
 unset nostepsizelimit
 delete all
-stop when time > 1108n
+stop when time > 915n
 resume
 set nostepsizelimit
 delete all
-stop when time > 1232n
+stop when time > 1066n
 resume
 unset nostepsizelimit
 delete all
-stop when time > 1460n
+stop when time > 1284n
 resume
 set nostepsizelimit
 delete all
-stop when time > 1582n
+stop when time > 1417n
 resume
 unset nostepsizelimit
+delete all
+stop when time > 1438n
+resume
+set nostepsizelimit
+delete all
+stop when time > 1632n
+resume
+unset nostepsizelimit
+delete all
+stop when time > 1681n
+resume
+set nostepsizelimit
 delete all
 resume
 

@@ -12,9 +12,10 @@ ren en_src en 100
 * RAMP
 * Peak at the pin from 20 mV at 525 ns, 40 ns after ready at the slowest corner, so a
 * threshold under 50 mV shows as one. It reaches 50 mV at 540 ns and from there rises
-* 0.6 mV/ns, slow against the squarer's response, to 140 mV at 690 ns, which leaves room
-* for a threshold well above the specification's window.
-venv env 0 pwl(0 0 524n 0 525n 0.02 540n 0.05 690n 0.14 691n 0)
+* 0.6 mV/ns, slow against the squarer's response, to 160 mV at 723.3 ns, which leaves
+* room for a threshold well above the specification's window. A detect that rises
+* after the peak, while the ramp falls, gives no value.
+venv env 0 pwl(0 0 524n 0 525n 0.02 540n 0.05 723.3n 0.16 724.3n 0)
 
 * ngspice lowers trtol to 1 when XSPICE devices are present, which with free steps
 * took 1.5 times the time points of trtol 7 and rejected many, so the run gained little.
@@ -32,7 +33,7 @@ set num_threads=1
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 set nostepsizelimit
 stop when time > 523n
-tran 50p 695n
+tran 50p 730n
 unset nostepsizelimit
 delete all
 resume
