@@ -123,13 +123,13 @@ $section.endc
 }
 
 test model-release-last {the transistors' release counts from the last fall of cmp} -body {
-    set log [release_log "1060n 1.8 1060.1n 0"]
-    list [deck::figure $log release_150_ns] [deck::figure $log release_400_ns]
+    set output [release_log "1060n 1.8 1060.1n 0"]
+    list [deck::figure $output release_150_ns] [deck::figure $output release_400_ns]
 } -result {14.55 9.55}
 
 test model-release-stuck {a cmp still high 45 ns after the burst gives no release} -body {
-    set log [release_log "1099n 1.8"]
-    list [deck::figure $log release_150_ns] [string match *release_400_ns* $log]
+    set output [release_log "1099n 1.8"]
+    list [deck::figure $output release_150_ns] [string match *release_400_ns* $output]
 } -result {14.55 0}
 
 # FIGURES FROM A LOG
