@@ -157,3 +157,17 @@ signoff: rtl cells layout
 
 clean:
 	rm -rf build
+
+# SLOW SUPPLY RAMP WITH EN HIGH
+# A ramp from 1.2 to 1.62 V over 2 us with en tied to the supply, then a 150 mV and a
+# 50 mV burst, beside the squelch bench at the same corner for the code at full supply.
+# Outside CI, about 15 minutes of one core for each run.
+SLOW_CORNERS ?= ss_cold ff_hot
+.PHONY: supply_slow
+supply_slow: rtl layout
+	@mkdir -p build/supply_slow
+	@status=0; for corner in $(SLOW_CORNERS); do \
+		$(SIGNOFF) sim signoff/wensquelch.toml supply_slow squelch --corner $$corner -j 2 \
+			--out build/supply_slow/$$corner > build/supply_slow/$$corner.log 2>&1 || status=1; \
+		grep -E "^(supply_slow|squelch) $$corner:" build/supply_slow/$$corner.log || status=1; \
+	done; exit $$status
