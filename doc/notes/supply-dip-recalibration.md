@@ -23,7 +23,7 @@ through a weak pull-down into 32 fF, so `ref_on` does not glitch low between the
 of `dip` and the rise of `en_int`. A first version without that capacitor dropped
 `ref_on` to 1.0 V at the release and reset `ref_ok` for 4.5 ns.
 
-On the bias alone at tt (schematic), a dip to 1.0 V cleared `en_int` 5 ns after the
+On the bias alone at tt (schematic), a dip to 1.0 V cleared `en_int` 12 ns after the
 supply passed the trip and set it again at 1.52 V on the way back, and `bias_ok`
 followed 62 ns later. In a dip to 0.5 V the gates are too slow to clear `en_int` on
 the way down. It is cleared on the way back, at about 1.0 V. There `ref_ok` read high
