@@ -46,7 +46,9 @@ resume
 unset nostepsizelimit
 delete all
 resume
-let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
+* The co-simulated logic drives its outputs to the nominal supply through the dip, so
+* the code is read against en, which sits there too.
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / vecmax(v(en))
 wrdata dip.dat v(env) v(detect) v(ready) v(en) v(cal_err) code v(vdd) v(xdut.sq)
 .endc
 .end

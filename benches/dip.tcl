@@ -14,7 +14,8 @@ namespace eval dip {
     variable detect_limit 10.0    ;# ns
 }
 
-# Outputs swing with vdd, so each is read against half the supply at the same time.
+# Logic outputs are read against half the supply at the same time, as the pins they
+# drive would read them.
 proc dip::relative {values supply} {
     set result {}
     foreach value $values level $supply {
@@ -127,7 +128,7 @@ proc dip::figures {path} {
         set recal [expr {$t_up - $dip_end}]
         dict set figures recal_ns [expr {$recal * 1e9}]
         set least [expr {max($full_cal, $t_cal - $recal_slack)}]
-        set searched [expr {[dip::code_swing $times $code $t_down $t_up $code_before] >= 0.5}]
+        set searched [expr {[dip::code_swing $times $code $dip_end $t_up $code_before] >= 0.5}]
         if {$recal >= $least && $searched} {
             set full 1
         }

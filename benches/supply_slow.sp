@@ -30,7 +30,10 @@ unset nostepsizelimit
 delete all
 resume
 
-let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
+* The co-simulated logic drives its outputs to the corner's nominal vdd, not to the
+* ramp, so the code is read against the high level of ready.
+let logic_high = vecmax(v(ready))
+let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / logic_high
 meas tran code_trimmed find bits at=2140n
 let ok_level = v(xdut.bias_ok) - 0.5 * v(vdd)
 meas tran t_bias_ok when ok_level=0 rise=last
