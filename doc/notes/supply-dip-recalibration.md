@@ -30,3 +30,11 @@ the way down. It is cleared on the way back, at about 1.0 V. There `ref_ok` read
 after the dip and fell 40 ns later, so `dip` was set once more at `en_late`, and the
 last rise of `en_int` came once the reference ran again, with the full delays. With
 `en` low both latches are held clear by `ens` and draw no current.
+
+With `en` low both latches are held clear by `ens`. The new gates first leaked 0.39 uA
+more than before at ff_hot with `en` low (1.71 against 1.31 uA for the bias, transient),
+mostly through the off devices of the `ref_on` gate and the `dip` inverter at l=0.15.
+At l=0.5 the leakage was gone, but the `dip` inverter then charged C_d too slowly at
+1.0 V, the latch lost its hold when `en_late` fell, and `en_int` retried every 100 ns
+through the dip. At l=0.25 the bias draws 1.3116 uA at ff_hot, 53 nA at tt and 7.1 nA
+at ss_cold with `en` low, within 1 nA of before, and the dip runs as above.
