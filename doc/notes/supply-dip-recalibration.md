@@ -36,5 +36,6 @@ more than before at ff_hot with `en` low (1.71 against 1.31 uA for the bias, tra
 mostly through the off devices of the `ref_on` gate and the `dip` inverter at l=0.15.
 At l=0.5 the leakage was gone, but the `dip` inverter then charged C_d too slowly at
 1.0 V, the latch lost its hold when `en_late` fell, and `en_int` retried every 100 ns
-through the dip. At l=0.25 the bias draws 1.3116 uA at ff_hot, 53 nA at tt and 7.1 nA
-at ss_cold with `en` low, within 1 nA of before, and the dip runs as above.
+through the dip. At l=0.25 the bias draws 1.3116 uA at ff_hot with `en` low, as before, and the dip
+runs as above. At tt and ss_cold the l=0.15 version drew 53.3 and 7.08 nA against 52.5
+and 7.06 nA before.
