@@ -28,14 +28,13 @@ supply passed the trip and set it again at 1.52 V on the way back, and `bias_ok`
 followed 62 ns later. In a dip to 0.5 V the gates are too slow to clear `en_int` on
 the way down. It is cleared on the way back, at about 1.0 V. There `ref_ok` read high
 after the dip and fell 40 ns later, so `dip` was set once more at `en_late`, and the
-last rise of `en_int` came once the reference ran again, with the full delays. With
-`en` low both latches are held clear by `ens` and draw no current.
+last rise of `en_int` came once the reference ran again, with the full delays.
 
 With `en` low both latches are held clear by `ens`. The new gates first leaked 0.39 uA
 more than before at ff_hot with `en` low (1.71 against 1.31 uA for the bias, transient),
 mostly through the off devices of the `ref_on` gate and the `dip` inverter at l=0.15.
 At l=0.5 the leakage was gone, but the `dip` inverter then charged C_d too slowly at
 1.0 V, the latch lost its hold when `en_late` fell, and `en_int` retried every 100 ns
-through the dip. At l=0.25 the bias draws 1.3116 uA at ff_hot with `en` low, as before, and the dip
-runs as above. At tt and ss_cold the l=0.15 version drew 53.3 and 7.08 nA against 52.5
+through the dip. At l=0.25 the bias draws 1.3116 uA at ff_hot with `en` low, as
+before, and the dip runs as above. At tt and ss_cold the l=0.15 version drew 53.3 and 7.08 nA against 52.5
 and 7.06 nA before.
