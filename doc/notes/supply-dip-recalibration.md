@@ -36,5 +36,9 @@ mostly through the off devices of the `ref_on` gate and the `dip` inverter at l=
 At l=0.5 the leakage was gone, but the `dip` inverter then charged C_d too slowly at
 1.0 V, the latch lost its hold when `en_late` fell, and `en_int` retried every 100 ns
 through the dip. At l=0.25 the bias draws 1.3116 uA at ff_hot with `en` low, as
-before, and the dip runs as above. At tt and ss_cold the l=0.15 version drew 53.3 and 7.08 nA against 52.5
-and 7.06 nA before.
+before, and the dip runs as above. At tt and ss_cold the l=0.15 version drew 53.3 and
+7.08 nA against 52.5 and 7.06 nA before.
+
+The dip bench with the bias of before (whole macro at tt, extracted core) gives ok 0:
+`ready` came back 395 ns after the supply regained 1.35 V, against at least 440 for a
+full wait and search, and the code was 38 before and after. With the latch it is 457 ns.
