@@ -664,3 +664,133 @@ The reviewer found the late comparator decisions at every delay from 0 to 4 ns (
 saturating sum, the constraints and the flow's hooks sound on reading or in their
 benches. The shorter wait than the plan's timing table is as recorded in the note
 *Stale comparator decision at ready*.
+
+Findings on the second version's first part
+-------------------------------------------
+
+The first part of the second version was run on a clean clone with an empty HOME and
+read by two reviewers, one working by hand and one feeding edited records to the
+measurements, with a few runs outside the benches at the three corners. DR-42 to
+DR-52 are their findings in our words. Figures marked as estimates are hand
+calculations. The fixes below were built and run as the last column says; each run
+is a ``signoff sim`` at the corner named, on the schematic blocks with the extracted
+core, unless the CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-42
+     - CI on a clean clone failed after 4885 s. Sixteen whole-macro runs and two
+       core runs shared 8 cores, so the squelch, model and power runs and the core's
+       step bench passed signoff's 30-minute time-out, and the run took 496 CPU
+       minutes. The core's DC sweep needed gmin stepping at each of 601 points.
+     - high
+     - The configurations run one after the other on every core, the whole macro
+       first, so no more simulations run than cores. The comparator's mismatch
+       steps are held to 20 ps, which gave the same offsets as 10 ps. The core's
+       g'm sweep is a slow transient ramp. The planted load fault is aimed at a
+       row of the model at typical, because a fault reruns its row at every corner.
+       ``.ci/run`` prints the wall and CPU minutes of each configuration and of the
+       whole run. Device bypass was tried and refused, because it moved the quiet
+       ``sq`` by 2.4 mV (note *CI CPU time*).
+     - The CPU and wall minutes that ``.ci/run`` prints.
+   * - DR-43
+     - The booster's diodes sat on a fixed divider, so a part with a positive
+       offset started near the PMOS side's onset, lost part of each step, and
+       trimmed high (samples at 118.4 and 129.1 mV).
+     - high
+     - The PMOS half hangs from a copy of ``vth`` made by a matched NMOS follower
+       and diode, so its onset sits a fixed distance above each part's own quiet
+       level. The NMOS half stays on its divider. During the search the booster
+       pulls ``sq`` down by 3.8 mV at most with ``vth`` at the first tap above it
+       (plus 3 sigma, ff_hot), under one LSB.
+     - Rows offset_detect and offset_release at ss_cold and ff_hot (bench
+       ``offset_corner``, plus and minus 3 sigma of the combined offset: 7.51 and
+       7.27 ns, 13.47 and 11.35 ns). vth_samples and threshold_sigma in the CI
+       run. The added devices change every sample's mismatch draws, so the old
+       samples 7 and 15 could not be run again as the same parts.
+   * - DR-44
+     - A dip of vdd below the supply trip left ``en_int`` high, so the search ran
+       again on an unsettled ``vb`` without the preset or the delays.
+     - medium
+     - A second latch, set by a low supply trip or reference once ``en_late`` is
+       high, holds ``en_int`` low and keeps the reference and the trip powered
+       until the supply is back above the trip. The preset and both delays then
+       run in full.
+     - Rows supply_dip and supply_dip_quiet at tt (bench ``dip``: ready back
+       457 ns after the supply, code 38 before and after; the old bias gives
+       ok 0). ``make supply_slow`` at ss_cold and ff_hot, recorded in the README.
+   * - DR-45
+     - en_pulse took a recalibration to the wrong code as full and sent no 50 mV
+       burst after a pulse.
+     - medium
+     - A full recalibration lands within one code of the code before. Each pulse
+       is followed by a 50 mV and then a 150 mV burst, each from rest, and
+       false detects are counted only when that 150 mV burst is flagged. The
+       order asked for (150, 50, 150 mV) took 6.9 CPU minutes, so the first
+       150 mV burst was left out.
+     - tests/en_pulse.test (38 to 36, 38 to 30, a fire in the 50 mV burst, ``sq``
+       off rest). Rows en_pulse, en_pulse_partial and en_pulse_quiet at tt.
+   * - DR-46
+     - A macro that went deaf after the last 150 mV burst still gave no false
+       detect, and an unflagged 400 mV burst only withheld its release.
+     - medium
+     - A 150 mV burst from rest follows the 50 mV burst and must be flagged
+       before ``false_detects`` is printed. An unflagged 400 mV burst clears ok.
+     - tests/measure.test (deaf after the last burst, 400 mV missed). Rows
+       quiet_50mv, function and late_tree.
+   * - DR-47
+     - ``detect`` on a quiet input was counted only before the first burst, and
+       the deck stopped 47.5 ns after the 400 mV burst.
+     - medium
+     - Every quiet stretch after ``ready`` is counted, each burst and its release
+       window aside, and the run goes 150 ns past the 400 mV burst.
+     - tests/measure.test (a fire between bursts, a return after the release,
+       stuck high). Row quiet_input at every corner.
+   * - DR-48
+     - The threshold ramp fell from 140 mV to 0 inside the window, so a rise
+       during the fall read about 70 mV.
+     - medium
+     - The ramp goes to 160 mV, and a ``detect`` that rises after its peak gives
+       no value.
+     - tests/measure.test (a rise during the fall). Rows threshold_sigma and
+       vth_samples.
+   * - DR-49
+     - servo_step allowed 15% overshoot, about 53 degrees, read its final value
+       200 to 300 ns after the step and did not bound the drift before it.
+     - low
+     - The run goes 2 us past the step with the final value from its last
+       100 ns. Overshoot is held to 13% and the drift to 0.5 mV.
+     - Rows servo_step_overshoot_55, servo_step_drift and servo_step_settling
+       (5.8 %, 0.0003 mV and 22.2 ns at tt).
+   * - DR-50
+     - The carrier was five times the clock and both started at zero, so every
+       decision saw the same carrier phase.
+     - medium
+     - The carrier runs 5000 ppm below 2.5 GHz in the shared fixture, as with
+       spread-spectrum clocking, so its phase slips 9 degrees a clock period.
+     - squelch, squelch_late, vth, en_pulse, dip and the model bench. The
+       differential bench is not built.
+   * - DR-51
+     - The power bench's kit-cell logic is the synthesis netlist, without the
+       clock tree or routed wire load.
+     - low
+     - Not built. It comes with the top-level assembly.
+     - Not built.
+   * - DR-52
+     - late_tree checked only the first 150 mV burst's hold, the model bench read
+       the release at the first fall of ``cmp``, and the detect time counted from
+       the envelope's half-peak.
+     - low
+     - Every burst's hold is checked, the model takes the last fall within 45 ns,
+       and the time counts from the envelope's start.
+     - tests/measure.test and tests/model.test (the last fall of ``cmp`` in
+       ngspice).
+
+No reviewer has read the booster's copy of ``vth`` or the dip latch as built.
