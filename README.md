@@ -11,7 +11,9 @@ mirror drives `sq` into a res_high_po load. A matched quiet replica of two units
 at vdd/2 by a five-transistor OTA, gives `rep`, and a 6-bit res_high_po string hung on
 `rep` at tap 24 gives the threshold. A StrongARM comparator behind PMOS level shifters
 compares `sq` with the threshold. A slew-rate booster on `sq`, two current mirrors fed
-by two equal sources, pulls `sq` back after a large burst. The bias holds a replica
+by two equal sources, pulls `sq` back after a large burst. Its PMOS half hangs from a
+copy of the threshold, so its onset sits a fixed distance above each part's own quiet
+level whatever the part's offset. The bias holds a replica
 unit at the g'm peak and makes the string current from a V_GS/R reference, so the LSB
 falls with temperature as the squaring gain does.
 
@@ -159,7 +161,24 @@ sends the squelch bursts, each 150 ns after the one before. The run at tt on
 supply at 1.38 V, trimmed to code 38, flagged the 150 mV bursts in 7.3 ns, ignored the
 50 mV burst and released in 13.3 ns. Before the latch the same run at tt pulsed
 `bias_ok` high at 0.97 V, before the reference ran (note *bias_ok pulse on a fast supply
-ramp*). ss_cold and ff_hot have not been run, so the item stays listed as open.
+ramp*). ss_cold and ff_hot have not been run, so the item stays listed as open. That
+run was made before the supply dip latch and the bench's present burst order, and the
+squelch measurement now refuses its record, which stops 57.5 ns after its 400 mV burst.
+
+## Supply dip and slow ramp
+
+A dip of vdd below the supply trip clears the internal enable, and the macro
+recalibrates in full once the supply is back. In bench `dip` at tt (2026-12-23,
+extracted core, schematic bias), a dip to 1.0 V for 200 ns while listening gave `ready`
+again 457 ns after the supply returned, code 38 as before the dip, and a 150 mV burst
+flagged in 7.3 ns. The same bench on the bias without the dip latch gives ok 0.
+
+With `en` tied high on a 1.2 to 1.62 V ramp over 2 us (`make supply_slow`, the same
+runs made one bench at a time on 2026-12-23), ss_cold trimmed at 1.45 to 1.53 V to code
+38, as at full supply, while ff_hot trimmed at 1.21 to 1.30 V to code 34 against 38.
+The co-simulated logic drives its outputs from the nominal supply, so part of the
+ff_hot shift may come from the bench. `en` should wait until the supply is inside its
+range.
 
 ## Crossings
 
@@ -187,6 +206,7 @@ signoff/pending, which CI prints.
     make model-records  # threshold against margin, long bursts and false detects on the model
     make power        # the power bench alone
     make supply_ramp  # power-up with en high, about 20 minutes of one core (CORNER=tt by default)
+    make supply_slow  # slow ramp with en high at ss_cold and ff_hot, outside CI
     make en_pulse     # en pulses across the filter's edge at every corner, outside CI
     make crossings    # block benches and the threshold at the crossings, outside CI
     make blocks       # block benches on the schematic at every corner, outside CI
