@@ -34,7 +34,10 @@ The outputs each drive one gate of the power manager.
 ### Enable and calibration
 
 The pin `en` drives only an RC filter of about 4 ns and a Schmitt trigger, which clear
-a latch. The latch output `en_int` is the internal enable of the bias and the reset of
+a latch. A supply below the supply trip clears it too, and holds it low until the
+supply is back above the trip, so a dip gives a full recalibration. `en` should wait
+until the supply is inside its range, because with `en` tied high on a slow ramp the
+trim runs at the trip voltage (code 34 against 38 at ff_hot, README). The latch output `en_int` is the internal enable of the bias and the reset of
 the logic. It rises with `en` once the bias's delay capacitors are empty, and a low
 pulse on `en` either leaves it high or drops it for long enough that those capacitors
 empty, so the macro then recalibrates in full. A pulse shorter than the filter's edge
@@ -93,7 +96,12 @@ more.
 ## Results
 
 All figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean
-clone of commit 0137407, whose circuits, logic and benches are those of this datasheet.
+clone of commit 0137407. Since that run the booster's PMOS half hangs from a copy of
+the threshold, a supply dip clears the internal enable, the carrier runs 5000 ppm
+below 2.5 GHz, and the squelch, threshold and en pulse benches gained the bursts and
+checks that the README describes. The README's results table carries the figures of
+the CI run made after those changes, and the figures below have not been brought up to
+date with it.
 The figures equal those of the CI run of f1ae00d to the digits given, in which bench
 `en_pulse` and the power bench's analog run still took bounded steps throughout. The analog blocks are their
 schematics with estimated wire loads, except the core (squarer, replica, OTA and
