@@ -61,40 +61,46 @@ The input must be quiet from the rise of `en` until `ready` rises.
 
 ## Results
 
-The figures below come from the `signoff run` of .ci/run on a clean clone of commit
-0137407 on 2026-12-23, with an empty HOME. The core (squarer, replica, OTA and booster) is the netlist
-extracted from its layout, the bias, string and comparator are schematics with
-estimated wire loads, and the logic runs in Icarus through d_cosim. The power row runs
-the logic as kit cells. Every whole-macro bench calibrates with the input quiet and a
-margin of 13 before its bursts, and every burst starts from `sq` at rest.
+The figures below come from the runs of .ci/run on a clean clone of commit b8df34b on
+2026-12-23, with an empty HOME, read from each run's output while the configuration
+was still running (its planted faults and the core's configuration had not finished
+when this table was written). Figures marked s come from `signoff sim` runs of the
+same netlists at the corner named, made while the changes were built. The core
+(squarer, replica, OTA and booster) is the netlist extracted from its layout, the
+bias, string and comparator are schematics with estimated wire loads, and the logic
+runs in Icarus through d_cosim. The power row runs the logic as kit cells. Every
+whole-macro bench calibrates with the input quiet and a margin of 13 before its
+bursts, every burst starts from `sq` at rest, and the carrier runs 5000 ppm below
+2.5 GHz, so it is not locked to the clock.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function (150 mV flagged and held, 50 mV ignored) | 1 | 1 | 1 | 1 | met |
-| detect_time, slowest of four clock phases | 10 ns | 8.29 | 8.92 | 7.76 | met |
+| function (150 mV flagged and held, 50 mV ignored, 150 mV flagged after it) | 1 | 1 | 1 | 1 | met |
+| detect_time, slowest of five bursts, from the envelope's start | 10 ns | 8.76 | 9.37 | 8.21 | met |
 | quiet_50mv, assertions in 200 ns of 50 mV | 0 | 0 | 0 | 0 | met |
-| release_time after 400 mV | 40 ns, stretch 25 | 13.3 | 11.5 | 13.3 | met, stretch met |
+| quiet_input, rises on a quiet input after ready | 0 | 0 | 0 | 0 | met |
+| release_time after 400 mV | 40 ns, stretch 25 | 12.87 | 14.94 | 12.83 | met, stretch met |
 | valid_time | 500 ns | 459 | 477 | 447 | met |
-| threshold_sigma, 30 mismatch samples | 8.33 mV | 7.77 | | | met |
-| vth_samples, each of the 30 samples | 65 to 115 mV | 93.1 to 129.1 | | | missed on 2 samples |
-| servo_pm (blocks' schematics, ideal bias currents) | 55 deg | 68.0 | 69.1 | 67.9 | met |
-| power while listening | 1.6 mW, stretch 1.0 | 0.873 | | | met, stretch met |
-| bias_pm | 55 deg | 122.0 | 122.8 | 118.7 | met |
+| threshold_sigma, 30 mismatch samples | 8.33 mV | 2.21 | | | met |
+| vth_samples, each of the 30 samples | 65 to 115 mV | 91.9 to 101.5 | | | met |
+| servo_pm (blocks' schematics, ideal bias currents) | 55 deg | 68.3 | 70.9 | 67.4 | met |
+| bias_pm | 55 deg | 121.5 | 123.4 | 116.7 | met |
 | bias_startup, vb from the g'm peak | 50 mV | 4.1 | 10.5 | 17.4 | met |
-| model_vth, model against transistors | 10 mV | 1.7 | 2.8 | 1.7 | met |
-| model_release, model against transistors | 2 ns | 0.01 | 1.92 | 0.07 | met |
-| late_tree, squelch with the logic 2.57 ns late | 1 | | 1 | | met |
-| en_pulse, pulses of 5 and 100 ns while listening | 1 | 1 | | | met |
-| servo_step overshoot, 15 mV step on vcm | 15 % | 4.6 | 6.9 | 3.3 | met |
+| model_vth, model against transistors | 10 mV | 4.07 | 2.86 | 4.07 | met |
+| model_release, model against transistors | 2 ns | 0.01 | 1.90 | 2.03 | missed at ff_hot |
+| servo_step overshoot, 15 mV step on vcm | 13 % | 5.8 | 7.5 | | met where read |
+| offset_detect, plus and minus 3 sigma of offset (s) | 10 ns | | 7.51 | 7.27 | met |
+| offset_release, plus and minus 3 sigma of offset (s) | 25 ns | | 13.47 | 11.35 | met |
+| supply_dip, 1.0 V for 200 ns while listening (s) | 1 | 1 | | | met |
+| en_pulse, pulses of 5 and 100 ns, each followed by 50 and 150 mV (s) | 1 | 1 | | | met |
+| late_tree, squelch with the logic 2.57 ns late (s) | 1 | | 1 | | met |
 | logic_setup, worst of the flow's three corners | 0 ns | +0.070 | | | met |
 | logic_hold and logic_route | 0 ns, 0 | +0.203, 0 | | | met |
 
-The two samples above the window trimmed to codes 55 and 62, with their quiet `sq` 21
-and 24 LSB above `rep`, where the booster's fixed reference compresses the step. The
-comparator's offset (17.4 mV sigma against the project's 15 mV) and the CI time
-(2233 s on that clone, against 30 minutes) are also unmet. Every unmet item is in
-signoff/pending, and that run ended in SIGNOFF OPEN. signoff/wsq_core.toml ended in
-SIGNOFF PASS, and each configuration's planted faults were caught.
+The power row and the rest of that run had not been read when this was written, and
+the datasheet still carries the run of 0137407. The CI time is not shown within its
+budget: the whole macro's configuration alone was still running after 28 minutes on
+8 cores. Every unmet item is in signoff/pending.
 
 doc/datasheet.md is the datasheet. It holds every row of the specification and of the
 project with its limit, its figure at each corner, whether the figure comes from the
