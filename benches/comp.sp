@@ -33,9 +33,10 @@ cvth_ref vth_ref 0 8f
 * SQUARER OUTPUT
 * inp follows the unloaded vth with a set difference. Steps fall in the low clock phase
 * and each is followed by four gated edges, so that the 1.9 ns source settles before
-* the edge that is timed. From 88 ns a 0.5 mV per cycle ramp finds the offset.
+* the edge that is timed. From 88 ns a 0.5 mV per cycle ramp from -10 to 10 mV finds
+* the offset, which is 1 to 2.2 mV at the corners without mismatch.
 vdelta delta 0 pwl(0 5m 10.3n 5m 10.35n -5m 20.3n -5m 20.35n 5m 50.3n 5m 50.35n -5m
-+ 60.3n -5m 60.35n 5m 88.3n 5m 88.35n -20m 248.35n 20m)
++ 60.3n -5m 60.35n 5m 88.3n 5m 88.35n -10m 168.35n 10m)
 bsource source 0 v = v(vth_ref) + v(delta)
 
 * 15 kohm and 113 fF are the squarer and booster output found by an AC run of wsq_core
@@ -62,7 +63,7 @@ xcomp inp vth clk cmp_en clr q vdd vss wsq_comp
 * Route and one logic input
 cq q 0 8f
 
-.tran 5p 250n 0 10p
+.tran 5p 170n 0 10p
 .save v(vdd) v(rep) v(inp) v(inp_ref) v(vth) v(vth_ref) v(delta) v(clk) v(clr) v(q) i(vvdd)
 
 .control
@@ -127,9 +128,9 @@ if valid
 end
 
 * SUPPLY CURRENT
-* 70 decisions, one every cycle
+* 32 decisions, one every cycle
 let i_supply = 1
-meas tran i_supply avg i(vvdd) from=100n to=240n
+meas tran i_supply avg i(vvdd) from=100n to=164n
 if i_supply lt 0
   let i_avg_ua = -i_supply * 1e6
   echo "i_avg_ua = $&i_avg_ua"
@@ -181,7 +182,7 @@ end
 * OFFSET
 * Difference of the unloaded sources at the edge that first sets q on the ramp
 let t_trip = -1
-meas tran t_trip when v(q)=$&half rise=1 from=90n to=249n
+meas tran t_trip when v(q)=$&half rise=1 from=90n to=169n
 if t_trip gt 0
   let t_edge = -1
   meas tran t_edge when v(clk)=$&half rise=last from=90n to=$&t_trip

@@ -51,7 +51,15 @@ set num_threads=1
 op
 let string_drop = v(vth) - v(rep)
 alter vshift dc = $&string_drop
+* The run ends once q is past 1.2 V after its first trip: the offset is read at the
+* clock edge before it, and nothing later is read. q may start high from the operating
+* point, so the stop is armed only after the first decisions at 1, 3 and 5 ns. On three
+* samples at tt the offsets were those of the whole ramp, in 9 s instead of 22 s.
+stop when time > 6n
 run
+delete all
+stop when v(q) > 1.2
+resume
 let half = v(vdd)[0] / 2
 
 * OFFSET

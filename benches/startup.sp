@@ -39,6 +39,10 @@ xmu2 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xmu3 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu4 ud ug 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* KLU took 72 s against 94 s for the default solver at tt, with the same figures
+* but the supply trip, 0.2 mV apart.
+.options klu
+
 .control
 set num_threads=1
 save v(vb) v(vdd) v(bias_ok) v(en) v(xcore.xsquarer.drain) i(vud) v(ug)

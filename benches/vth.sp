@@ -30,12 +30,17 @@ set num_threads=1
 * deleted. The threshold came out within 0.02 mV of a run at 50 ps throughout at tt and
 * ss_cold, which was itself within 0.01 mV of one at 20 ps at tt; 100 ps moved it by
 * 1.2 mV.
+* The run ends once detect is past 1.2 V, two thirds of the nominal supply: the
+* threshold is read where detect crosses half the supply, and nothing after it is read.
+* A run whose detect never rises goes on to the ramp's end, where the measurement
+* refuses it.
 save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 set nostepsizelimit
 stop when time > 523n
 tran 50p 730n
 unset nostepsizelimit
 delete all
+stop when v(detect) > 1.2
 resume
 wrdata vth.dat v(env) v(detect) v(ready) v(en) v(cal_err)
 let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)

@@ -314,6 +314,11 @@ test vth-4 {a ramp from 20 mV as the bench runs it} -body {
     near [dict get $figures vth_in_mv] 95.0 0.05
 } -result 1
 
+test vth-11 {a record that ends just after detect rises, as the bench stops it} -body {
+    set figures [wsq::vth [wrdata_of vth_stopped]]
+    near [dict get $figures vth_in_mv] 95.0 0.05
+} -result 1
+
 test vth-5 {a detect that rises at the ramp's start gives no value} -body {
     wsq::vth [wrdata_of vth_start]
 } -returnCodes error -result {detect rises 5.50 ns after the ramp's start}
