@@ -33,7 +33,8 @@ part that would carry the test is on the pending list.
      - Bench ``squarer`` (DC gain, 50 and 150 mV steps) at tt, ss_cold and
        ff_hot. Row threshold_sigma (bench ``vth``). The planted fault
        tests/faults/squarer_load_short.patch draws R_L 63 um long instead of
-       105 um and must fail row model_vth_window (bench ``model``).
+       105 um and must fail row core_step150 of the core's configuration (bench
+       ``core_step``).
    * - DR-02
      - The g'm-peak servo had no start-up. With vb at 0 its drive is pA, so
        calibration ran with M1 off.
@@ -694,8 +695,12 @@ core, unless the CI run is named.
      - The configurations run one after the other on every core, the whole macro
        first, so no more simulations run than cores. The comparator's mismatch
        steps are held to 20 ps, which gave the same offsets as 10 ps. The core's
-       g'm sweep is a slow transient ramp. The planted load fault is aimed at a
-       row of the model at typical, because a fault reruns its row at every corner.
+       g'm sweep is a slow transient ramp. The planted load fault is aimed at the
+       core's step row, because a fault reruns its row at every corner and the
+       model bench takes minutes a corner. The threshold runs end once ``detect``
+       rises, the comparator's offset runs once it trips, the kit-cell logic runs
+       on KLU, and the rows of the long whole-macro runs come first, because
+       signoff hands runs out in the order of the rows.
        ``.ci/run`` prints the wall and CPU minutes of each configuration and of the
        whole run. Device bypass was tried and refused, because it moved the quiet
        ``sq`` by 2.4 mV (note *CI CPU time*).
