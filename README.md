@@ -61,17 +61,15 @@ The input must be quiet from the rise of `en` until `ready` rises.
 
 ## Results
 
-The figures below come from the runs of .ci/run on a clean clone of commit b8df34b on
-2026-12-23, with an empty HOME, read from each run's output while the configuration
-was still running (its planted faults and the core's configuration had not finished
-when this table was written). Figures marked s come from `signoff sim` runs of the
-same netlists at the corner named, made while the changes were built. The core
-(squarer, replica, OTA and booster) is the netlist extracted from its layout, the
-bias, string and comparator are schematics with estimated wire loads, and the logic
-runs in Icarus through d_cosim. The power row runs the logic as kit cells. Every
-whole-macro bench calibrates with the input quiet and a margin of 13 before its
-bursts, every burst starts from `sq` at rest, and the carrier runs 5000 ppm below
-2.5 GHz, so it is not locked to the clock.
+The figures below come from .ci/run on a clean clone of commit debe265 on 2026-12-23,
+with an empty HOME: it passed in 1741 s on 8 cores (SIGNOFF OPEN for the whole macro,
+with only pending rows failing, and SIGNOFF PASS for the core). The core (squarer,
+replica, OTA and booster) is the netlist extracted from its layout, the bias, string
+and comparator are schematics with estimated wire loads, and the logic runs in Icarus
+through d_cosim. The power row runs the logic as kit cells. Every whole-macro bench
+calibrates with the input quiet and a margin of 13 before its bursts, every burst
+starts from `sq` at rest, and the carrier runs 5000 ppm below 2.5 GHz, so it is not
+locked to the clock.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -81,26 +79,30 @@ bursts, every burst starts from `sq` at rest, and the carrier runs 5000 ppm belo
 | quiet_input, rises on a quiet input after ready | 0 | 0 | 0 | 0 | met |
 | release_time after 400 mV | 40 ns, stretch 25 | 12.87 | 14.94 | 12.83 | met, stretch met |
 | valid_time | 500 ns | 459 | 477 | 447 | met |
-| threshold_sigma, 30 mismatch samples | 8.33 mV | 2.21 | | | met |
+| threshold_sigma, 30 mismatch samples | 8.33 mV | 2.24 | | | met |
 | vth_samples, each of the 30 samples | 65 to 115 mV | 91.9 to 101.5 | | | met |
+| vth_corners, no mismatch | 65 to 115 mV | 96.7 | 92.0 | 101.5 | met |
+| power while listening, logic as kit cells | 1.6 mW, stretch 1 | 0.891 | | | met, stretch met |
 | servo_pm (blocks' schematics, ideal bias currents) | 55 deg | 68.3 | 70.9 | 67.4 | met |
 | bias_pm | 55 deg | 121.5 | 123.4 | 116.7 | met |
 | bias_startup, vb from the g'm peak | 50 mV | 4.1 | 10.5 | 17.4 | met |
 | model_vth, model against transistors | 10 mV | 4.07 | 2.86 | 4.07 | met |
 | model_release, model against transistors | 2 ns | 0.01 | 1.90 | 2.03 | missed at ff_hot |
-| servo_step overshoot, 15 mV step on vcm | 13 % | 5.8 | 7.5 | | met where read |
-| offset_detect, plus and minus 3 sigma of offset (s) | 10 ns | | 7.51 | 7.27 | met |
-| offset_release, plus and minus 3 sigma of offset (s) | 25 ns | | 13.47 | 11.35 | met |
-| supply_dip, 1.0 V for 200 ns while listening (s) | 1 | 1 | | | met |
-| en_pulse, pulses of 5 and 100 ns, each followed by 50 and 150 mV (s) | 1 | 1 | | | met |
-| late_tree, squelch with the logic 2.57 ns late (s) | 1 | | 1 | | met |
+| servo_step overshoot, 15 mV step on vcm | 13 % | 5.8 | 7.5 | 4.6 | met |
+| offset_detect, plus and minus 3 sigma of offset | 10 ns | | 7.51 | 7.27 | met |
+| offset_release, plus and minus 3 sigma of offset | 25 ns | | 13.47 | 11.35 | met |
+| supply_dip, 1.0 V for 200 ns while listening | 1 | 1 | | | met |
+| en_pulse, pulses of 5 and 100 ns, each followed by 50 and 150 mV | 1 | 1 | | | met |
+| late_tree, squelch with the logic 2.57 ns late | 1 | | 1 | | met |
+| comp_offset_sigma, 30 mismatch samples | 15 mV | 17.0 | | | missed |
 | logic_setup, worst of the flow's three corners | 0 ns | +0.070 | | | met |
 | logic_hold and logic_route | 0 ns, 0 | +0.203, 0 | | | met |
 
-The power row and the rest of that run had not been read when this was written, and
-the datasheet still carries the run of 0137407. The CI time is not shown within its
-budget: the whole macro's configuration alone was still running after 28 minutes on
-8 cores. Every unmet item is in signoff/pending.
+The run took 182.4 CPU minutes, against the plan's 150: the whole macro's
+configuration 23.1 minutes of wall time and 166.0 CPU minutes, the core's 5.4 and 15.9.
+For its first ten minutes a simulation left over from a solver trial ran beside it on
+the same 8 cores. The datasheet carries the same run. Every unmet item is
+in signoff/pending.
 
 doc/datasheet.md is the datasheet. It holds every row of the specification and of the
 project with its limit, its figure at each corner, whether the figure comes from the

@@ -95,36 +95,30 @@ more.
 
 ## Results
 
-All figures below come from the `signoff run` of the CI run of 2026-12-23 on a clean
-clone of commit 0137407. Since that run the booster's PMOS half hangs from a copy of
-the threshold, a supply dip clears the internal enable, the carrier runs 5000 ppm
-below 2.5 GHz, and the squelch, threshold and en pulse benches gained the bursts and
-checks that the README describes. The README's results table carries the figures of
-the CI run made after those changes, and the figures below have not been brought up to
-date with it.
-The figures equal those of the CI run of f1ae00d to the digits given, in which bench
-`en_pulse` and the power bench's analog run still took bounded steps throughout. The analog blocks are their
-schematics with estimated wire loads, except the core (squarer, replica, OTA and
-booster), which is the netlist extracted from its layout with capacitance only. The
-calibration logic runs in Icarus through d_cosim. Every whole-macro bench enables the
-macro, calibrates with the input quiet and then sends its bursts, with a margin of 13,
-and every burst starts at least 150 ns after the one before, from `sq` at rest.
+All figures below come from the `signoff run` of .ci/run on 2026-12-23 on a clean clone
+of commit debe265, with an empty HOME; it passed in 1741 s on 8 cores. The analog
+blocks are their schematics with estimated wire loads, except the core (squarer,
+replica, OTA and booster), which is the netlist extracted from its layout with
+capacitance only. The calibration logic runs in Icarus through d_cosim. Every
+whole-macro bench enables the macro, calibrates with the input quiet and then sends its
+bursts, with a margin of 13; every burst starts at least 150 ns after the one before,
+from `sq` at rest, and the carrier runs 5000 ppm below 2.5 GHz.
 
 ### Rows of the specification
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| function (150 mV flagged and held, 50 mV ignored) | 1 | 1 | 1 | 1 | transistors, extracted core | met |
-| detect_time (slowest of four clock phases) | 10 ns | 8.29 | 8.92 | 7.76 | transistors, extracted core | met |
+| function (150 mV flagged and held, 50 mV ignored, 150 mV flagged after it) | 1 | 1 | 1 | 1 | transistors, extracted core | met |
+| detect_time (slowest of five bursts, from the envelope's start) | 10 ns | 8.76 | 9.37 | 8.21 | transistors, extracted core | met |
 | quiet_50mv (assertions in 200 ns of 50 mV) | 0 | 0 | 0 | 0 | transistors, extracted core | met |
-| release_time after 400 mV | 40 ns, stretch 25 | 13.3 | 11.5 | 13.3 | transistors, extracted core | met, stretch met |
+| release_time after 400 mV | 40 ns, stretch 25 | 12.87 | 14.94 | 12.83 | transistors, extracted core | met, stretch met |
 | valid_time | 500 ns | 459 | 477 | 447 | transistors, extracted core | met |
-| threshold_sigma, 30 mismatch samples | 8.33 mV | 7.77 | | | transistors, extracted core | met |
-| servo_pm | 55 deg | 68.0 | 69.1 | 67.9 | blocks' schematics, ideal bias currents | met |
-| power while listening | 1.6 mW, stretch 1.0 | 0.873 | | | transistors, logic as kit cells | met, stretch met |
-| bias_pm | 55 deg | 122.0 | 122.8 | 118.7 | schematic | met |
+| threshold_sigma, 30 mismatch samples | 8.33 mV | 2.24 | | | transistors, extracted core | met |
+| servo_pm | 55 deg | 68.3 | 70.9 | 67.4 | blocks' schematics, ideal bias currents | met |
+| power while listening | 1.6 mW, stretch 1.0 | 0.891 | | | transistors, logic as kit cells | met, stretch met |
+| bias_pm | 55 deg | 121.5 | 123.4 | 116.7 | schematic | met |
 | bias_startup (vb from the g'm peak) | 50 mV | 4.1 | 10.5 | 17.4 | schematic | met |
-| model_vth (model against transistors) | 10 mV | 1.7 | 2.8 | 1.7 | model and transistors | met |
+| model_vth (model against transistors) | 10 mV | 4.07 | 2.86 | 4.07 | model and transistors | met |
 | logic_bench (failed checks) | 0 | 0 | | | model, Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | model, Icarus | met |
 | logic_setup | 0 ns | +0.070 | | | routed logic | met |
@@ -136,46 +130,50 @@ ss_100C_1v60 and ff_n40C_1v95, one corner at a time, with a 5% derate, and gives
 worst of the three (setup +0.070, +0.209 and +0.645 ns). The servo probe breaks the
 loop at `vload` on the blocks' schematics with ideal bias currents, and bench
 `servo_step` below runs the same loop through the extracted core with the real bias.
-The power is 0.802 mW for the analog blocks and 0.071 mW for the logic. The logic's
-share rose from 0.048 mW because the divider of its search clock keeps toggling while
-listening.
+The power is 0.820 mW for the analog blocks and 0.071 mW for the logic.
 
 ### Rows of the project
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| vth_samples, each of the 30 mismatch samples | 65 to 115 mV | 93.1 to 129.1 | | | transistors, extracted core | missed on 2 samples |
-| vth_corners, threshold without mismatch | 65 to 115 mV | 96.7 | 93.2 | 100.3 | transistors, extracted core | met |
+| quiet_input, rises on a quiet input after ready | 0 | 0 | 0 | 0 | transistors, extracted core | met |
+| vth_samples, each of the 30 mismatch samples | 65 to 115 mV | 91.9 to 101.5 | | | transistors, extracted core | met |
+| vth_corners, threshold without mismatch | 65 to 115 mV | 96.7 | 92.0 | 101.5 | transistors, extracted core | met |
 | late_tree, squelch with the logic's clock 2.57 ns late | 1 | | 1 | | transistors, extracted core | met |
 | late_tree_valid | 500 ns | | 476 | | transistors, extracted core | met |
-| en_pulse, pulses of 5.0 and 100 ns while listening | 1 | 1 | | | transistors, extracted core | met |
+| en_pulse, pulses of 4.9 and 100 ns while listening, each followed by 50 and 150 mV | 1 | 1 | | | transistors, extracted core | met |
 | en_pulse_partial, restarts of part of the macro | 0 | 0 | | | transistors, extracted core | met |
-| servo_step_overshoot, 15 mV step on vcm | 15 % | 4.6 | 6.9 | 3.3 | extracted core, real bias | met |
-| servo_step_settling, to 2 mV | 100 ns | 21.3 | 19.2 | 21.5 | extracted core, real bias | met |
-| model_vth_window, the model's threshold | 65 to 115 mV | 98.4 | 96.1 | 101.9 | model | met |
-| model_release, model against transistors | 2 ns | 0.01 | 1.92 | 0.07 | model and transistors | met |
-| noise_sq, at the comparator input | 2 mV | 1.34 | 1.27 | 1.42 | .noise, extracted core (an estimate) | met |
-| bias_vb_mismatch, worst of 30 samples | 50 mV | 23.9 | | | schematic | met |
+| en_pulse_quiet, assertions in the 50 mV burst after each pulse | 0 | 0 | | | transistors, extracted core | met |
+| supply_dip, 1.0 V for 200 ns while listening | 1 | 1 | | | transistors, extracted core | met |
+| supply_dip_quiet | 0 | 0 | | | transistors, extracted core | met |
+| offset_detect, quiet sq at plus and minus 3 sigma | 10 ns | | 7.51 | 7.27 | core, string and comparator | met |
+| offset_release, quiet sq at plus and minus 3 sigma | 25 ns | | 13.47 | 11.35 | core, string and comparator | met |
+| servo_step_overshoot, 15 mV step on vcm | 15 %, and 13 % | 5.8 | 7.5 | 4.6 | extracted core, real bias | met |
+| servo_step_settling, to 2 mV | 100 ns | 22.2 | 20.2 | 22.4 | extracted core, real bias | met |
+| servo_step_drift, before the step | 0.5 mV | 0.003 | 0.003 | 0.006 | extracted core, real bias | met |
+| model_vth_window, the model's threshold | 65 to 115 mV | 100.8 | 94.9 | 105.6 | model | met |
+| model_release, model against transistors | 2 ns | 0.01 | 1.90 | 2.03 | model and transistors | missed at ff_hot |
+| noise_sq, at the comparator input | 2 mV | 1.29 | 1.25 | 1.36 | .noise, extracted core (an estimate) | met |
+| bias_vb_mismatch, worst of 30 samples | 50 mV | 20.9 | | | schematic | met |
 | lsb_mismatch, sigma over mean of 30 samples | 0.03 | 0.019 | | | schematic | met |
-| sq_rep_sigma, quiet sq minus rep, 30 samples | 35 mV | 33.3 | | | extracted core | met |
-| comp_offset_sigma, 30 samples | 15 mV | 17.4 | | | schematic | missed |
+| sq_rep_sigma, quiet sq minus rep, 30 samples | 35 mV | 31.3 | | | extracted core | met |
+| comp_offset_sigma, 30 samples | 15 mV | 17.0 | | | schematic | missed |
 | comp_decision at 0.67 and 0.95 V common mode | 0.5 ns | 0.35 | 0.47 | 0.32 | schematic | met |
 | comp_kickback | 3 mV | 1.9 | 1.2 | 2.9 | schematic | met |
 
 Each figure is the worst that its bench gives at that corner. The trimmed code was 38 at
 every corner without mismatch, and the model chose 39, one code higher, at every corner.
-In the mismatch run the samples trimmed to codes 20 to 62. 28 of them lay between 93.1
-and 106.3 mV. Sample 7 trimmed to code 55 and read 118.4 mV, and sample 15 trimmed to
-code 62 and read 129.1 mV. Their quiet `sq` sits 21 and 24 LSB above `rep`, where the
-booster's fixed reference compresses the step, so the input-referred threshold rises
-with the offset. Runs of both samples at 50 ps throughout trimmed to 55 and 61, so the
-figures are the circuit's and not the free time steps'. The threshold reading is
-quantised by the comparator's 2 ns period, 1.2 mV on the 0.6 mV/ns ramp.
+In the mismatch run the samples trimmed to codes 25 to 53, and every threshold lay
+between 91.9 and 101.5 mV: the booster's PMOS half follows a copy of each part's
+threshold, so the threshold no longer rises with the part's offset. The threshold
+reading is quantised by the comparator's 2 ns period, 1.2 mV on the 0.6 mV/ns ramp.
 
 The model's release is compared at code 37 with the comparator deciding every cycle,
-after 60 ns at 150 mV and 40 ns at 400 mV. Both are quantised by the 2 ns clock. At
-ss_cold the model releases one edge earlier than the transistors after both bursts
-(6.27 and 10.27 ns against 8.19 and 12.17 ns).
+after 60 ns at 150 mV and 40 ns at 400 mV. Both are quantised by the 2 ns clock. The
+model releases one edge earlier than the transistors after the 400 mV burst at ff_hot
+(10.08 against 12.11 ns) and after the 150 mV burst at ss_cold (8.27 against 10.18 ns):
+after a large burst the transistors' `sq` keeps a tail that the model's two lags do not
+have (note *Model release after a large burst*).
 
 ### Planted faults
 
@@ -184,21 +182,24 @@ must see its row fail. In the same run all four were caught.
 
 | Fault | Row that must fail | Caught |
 |---|---|---|
-| R_L of the squarer drawn 63 um long instead of 105 um | model_vth_window | caught, 115.3 to 124.7 mV at the three corners |
-| C_c of the servo drawn at a tenth of its area | servo_pm | caught, 40.2 to 42.0 deg |
+| R_L of the squarer drawn 63 um long instead of 105 um (signoff/wsq_core.toml) | core_step150 | caught, 103.3, 130.2 and 85.7 mV at tt, ss_cold and ff_hot |
+| C_c of the servo drawn at a tenth of its area | servo_pm | caught, 42.5 to 43.2 deg |
 | margin sum wraps at 64 instead of saturating | logic_bench | caught, 8 failures |
 | a via left out under every jog to the right of the core (signoff/wsq_core.toml) | lvs | caught by LVS |
+
+The load fault's row is now core_step150_tt, the same figure at typical alone, so the
+fault reruns one core run instead of three; that form has not yet been through a CI run.
 
 ### The core alone
 
 `signoff run signoff/wsq_core.toml` checks the drawn core: the kit's DRC, LVS against
-spice/wsq_core.sp, and two rows on bench `core_step` with the extracted core. In the same
+spice/wsq_core.sp, and rows on bench `core_step` with the extracted core. In the same
 CI run it ended in SIGNOFF PASS, with DRC and LVS clean.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| core_step150, step on sq for 150 mV | 120 mV | 148.8 | 153.6 | 129.8 | met |
-| core_recovery, within 50 mV of rest after 400 mV | 20 ns | 11.6 | 11.2 | 10.6 | met |
+| core_step150, step on sq for 150 mV | 120 mV | 142.0 | 169.0 | 123.6 | met |
+| core_recovery, within 50 mV of rest after 400 mV | 20 ns | 12.2 | 13.6 | 10.7 | met |
 
 ### Threshold and model
 
@@ -212,21 +213,21 @@ in the search and while listening. The table gives what it measured.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| step on sq for 70 mV (mV) | 40.6 | 50.4 | 32.2 |
-| step on sq for 100 mV (mV) | 78.9 | 92.9 | 63.6 |
-| step on sq for 150 mV (mV) | 148.6 | 153.9 | 127.8 |
-| step on sq for 400 mV (mV) | 297.0 | 263.7 | 303.7 |
-| KNEE of the law | 1.54 | 1.30 | 1.55 |
-| string LSB at sq (mV) | 5.16 | 5.77 | 4.44 |
-| rise of sq to 63%, 150 mV (ns) | 5.57 | 5.10 | 5.47 |
-| fall of sq to half and a quarter, 150 mV (ns) | 4.92, 8.66 | 5.08, 9.28 | 4.50, 7.97 |
-| recovery after 400 mV (ns) | 11.8 | 11.4 | 10.4 |
-| en to bias_ok (ns) | 67.4 | 84.6 | 54.6 |
+| step on sq for 70 mV (mV) | 38.8 | 50.5 | 30.4 |
+| step on sq for 100 mV (mV) | 75.9 | 96.1 | 60.6 |
+| step on sq for 150 mV (mV) | 140.2 | 165.0 | 119.4 |
+| step on sq for 400 mV (mV) | 278.0 | 279.5 | 279.6 |
+| KNEE of the law | 1.55 | 1.53 | 1.63 |
+| string LSB at sq (mV) | 5.30 | 5.91 | 4.55 |
+| rise of sq to 63%, 150 mV (ns) | 5.49 | 5.50 | 5.36 |
+| fall of sq to half and a quarter, 150 mV (ns) | 5.11, 9.46 | 5.46, 10.10 | 4.63, 8.13 |
+| recovery after 400 mV (ns) | 11.8 | 13.1 | 10.1 |
+| en to bias_ok (ns) | 67.2 | 84.6 | 54.6 |
 | comparator offset, two decisions in 32 ns (mV) | 0.20 | 0.21 | 0.80 |
 | comparator decision time (ns) | 0.32 | 0.45 | 0.25 |
 
 The model trims one code higher than the transistors at every corner, so its
-threshold is 1.7 to 2.8 mV high. The quiet levels are means over a window, while the
+threshold is 2.9 to 4.1 mV high. The quiet levels are means over a window, while the
 comparator decides on the instant value after its own kickback, which the mean does not
 hold (note *Quiet level seen by the search*). en to `bias_ok` includes the 4 to 8 ns of
 the enable filter, which the model does not hold separately.
@@ -235,9 +236,10 @@ the enable filter, which the model does not hold separately.
 ## Records on the model
 
 `make model-records` runs the model with each corner's parameters from the model bench of
-the CI run of commit 83dbabc, whose circuits, logic and model bench are those of this
-datasheet, and whose model parameters equal those of the run of 41a88dd. These records
-are too long for CI. They come from the model alone.
+the CI run of commit 83dbabc, whose model parameters equal those of the run of 41a88dd.
+That was before the booster's PMOS half moved onto the copy of vth, and the records
+have not been taken again since. These records are too long for CI. They come from
+the model alone.
 
 The threshold against every margin code was taken with the input quiet through the
 calibration and then a burst whose peak rises 0.05 mV/ns, ten times slower than the
@@ -305,7 +307,7 @@ calibration remove it, to 10 GHz.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| noise at the comparator input (mV rms) | 1.34 | 1.27 | 1.42 |
+| noise at the comparator input (mV rms) | 1.29 | 1.25 | 1.36 |
 
 The StrongARM's own noise during a decision is not in these figures. With the threshold
 13 LSB above the quiet `sq`, less the kickback shift while listening, the quiet input
@@ -321,23 +323,24 @@ below 100 MHz, so the estimate counts decisions and bounds the number of events.
 
 Each of these stands in signoff/pending with its figure.
 
-- Two of the 30 mismatch samples read 118.4 and 129.1 mV, above the 115 mV of row
-  vth_samples. Their quiet `sq` sits more than 20 LSB above `rep`, and the booster's
-  reference is a fixed divider, so the step compresses there.
-- The comparator's offset is 17.4 mV sigma against the project's 15 mV. It is trimmed
+- The model releases one clock edge before the transistors after the 400 mV burst at
+  ff_hot (row model_release, 2.03 ns against 2): after a large burst `sq` keeps a tail
+  from the kick that its sinks leave on `vload`, which the model does not hold.
+- The comparator's offset is 17.0 mV sigma against the project's 15 mV. It is trimmed
   out with the rest of the quiet level, so it costs trim range, not accuracy.
-- The comparator draws 85 uA at tt and puts 4 to 7 mV of ripple on `vth`, over the
+- The comparator draws 86 uA at tt and puts 4 to 7 mV of ripple on `vth`, over the
   plan's 60 uA and 2 mV. The model bench measures its mean effect while listening.
 - `vb` settles in 115 to 150 ns after `en`, against 100 ns in the plan. The first
   search decision comes about 260 ns after `en`.
 - On a 400 ns supply ramp with `en` tied high, `bias_ok` rises once at tt, at 1.38 V.
-  ss_cold and ff_hot have not been run.
+  ss_cold and ff_hot have not been run. On a slow ramp from 1.2 V ff_hot trims 4 codes
+  low.
+- The booster's NMOS half's reference sits 62 mV under half the supply at ss_cold.
+- The supply dip and the en pulse are run at tt in CI.
 - With `en` low only the bias and the logic's clock are off. The squarer's and
   replica's dividers, the booster's reference and the comparator's followers stay on.
-- CI took 2233 s on 8 cores against its 30-minute aim.
-- Not simulated: the supply drop along the core's rails (capacitance-only extraction)
-  and the release time of the extreme mismatch samples.
-
+- CI passed in 1741 s on 8 cores with 182 CPU minutes, against the plan's 150.
+- Not simulated: the supply drop along the core's rails (capacitance-only extraction).
 
 ## Plots
 
@@ -351,4 +354,4 @@ Each of these stands in signoff/pending with its figure.
 
 The plots are made by `make plots` with gnuplot from the data in doc/plots/data, which
 `make plot-data` takes from the out folder of a `signoff run` (doc/plots/data.tcl). The
-data here comes from the CI run of 0137407.
+data here comes from the CI run of debe265.

@@ -30,5 +30,46 @@ so comp_mc now takes 20 ps. The comparator bench at 20 ps stopped with a time st
 small at tt and ss_cold, so it stays at 10 ps.
 
 The planted load fault reran the model bench at all three corners, about 12 CPU
-minutes. It is now aimed at the model's window row at typical, which it fails as
-before.
+minutes. It was then aimed at the model's window row at typical.
+
+## The run of b8df34b and what followed
+
+CI on a clean clone of b8df34b failed after 2539 s: one row printed a drift of 4.3 uV
+in mV, which signoff took for a missing prefix, and the whole macro's configuration
+took 35 minutes of wall time and 213 CPU minutes. `.ci/run` printed 0.0 CPU minutes,
+because `times` ran in a pipe, in a subshell that had waited for nothing; it now writes
+to a file, and a zero stops the run.
+
+Per run with every core busy (b8df34b, CPU minutes): 30 vth samples 76.6, squelch 22.9
+for three corners, the model bench 19.7, comp_mc 13.0, comp 12.0, power 11.2,
+squelch_late 8.8, en_pulse 7.2, dip 6.2, the load fault 5.0. Signoff hands runs out in
+the order of the rows, so squelch_late, en_pulse and dip, whose rows came last, ran
+at the end with most cores idle, and the faults took 5 minutes after the rows.
+
+Fixes, each checked against the run before it on the same netlists:
+- The threshold ramp stops once `detect` is past 1.2 V. A sample went from 123 to 88 s
+  alone with the same threshold to 0.0001 mV; the model bench's transistor ramp shares
+  the deck.
+- The comparator's offset runs stop at the first trip: 9 s against 22 s, the same
+  offsets on three samples.
+- The comparator bench's offset ramp covers -10 to 10 mV at the same slope; its
+  decision, kickback and ripple figures did not move.
+- The kit-cell logic of the power bench runs on KLU: 243 s against 425 s, the same
+  figure. servo_step and startup on KLU: 49 against 66 s and 72 against 94 s.
+- The load fault is aimed at the core's step row at typical, in the core's
+  configuration (103 mV against 120 there).
+- The rows of the long whole-macro runs come first among the project's rows.
+
+Tried and refused:
+- A clock with tanh edges and no breakpoints took half the time points, but one
+  sample trimmed a code lower and its comparator fired once on a quiet input with
+  60 mV of margin: with free steps across a smooth edge the latch is integrated
+  wrongly. The 50 ps pulse's breakpoints keep small steps at every edge.
+- KLU on the comparator bench ran over 47 minutes against 3.5 without it.
+- ngspice outside signoff gave other codes and thresholds for the same sample: signoff
+  sets ngbehavior=hsa in its start-up file (SPICE_USERINIT_DIR), and a deck run by
+  hand needs the same.
+
+CI on a clean clone of debe265 passed in 1741 s on 8 cores with 182.4 CPU minutes
+(whole macro 23.1 minutes wall and 166.0 CPU, core 5.4 and 15.9), with a solver trial
+left running beside it for the first ten minutes. The 150 CPU minutes are not met.
