@@ -171,3 +171,17 @@ supply_slow: rtl layout
 			--out build/supply_slow/$$corner > build/supply_slow/$$corner.log 2>&1 || status=1; \
 		grep -E "^(supply_slow|squelch) $$corner:" build/supply_slow/$$corner.log || status=1; \
 	done; exit $$status
+
+# SUPPLY DIP AT THE ENDS OF THE RANGE
+# Bench dip at ss_cold and ff_hot, whose rows CI runs at tt. Outside CI, about 8
+# minutes of one core for each corner.
+DIP_CORNERS ?= ss_cold ff_hot
+.PHONY: dip_corners
+dip_corners: rtl layout
+	@mkdir -p build/dip_corners
+	@status=0; for corner in $(DIP_CORNERS); do \
+		$(SIGNOFF) sim signoff/wensquelch.toml dip --corner $$corner \
+			--out build/dip_corners/$$corner > build/dip_corners/$$corner.log 2>&1 || status=1; \
+		grep -E "^(dip $$corner:|row )" build/dip_corners/$$corner.log || status=1; \
+		! grep -qE "^row .*(missed|not measured)" build/dip_corners/$$corner.log || status=1; \
+	done; exit $$status

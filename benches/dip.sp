@@ -3,11 +3,13 @@
 .include ../spice/wsq_logic_cosim.sp
 .include macro_fixture.sp
 
-.param vdip=1.0 t_dip=500n
+.param vdip=1.0 t_dip=600n
 
 * SUPPLY
 * The bench's supply source, as in the squelch bench, falls to vdip in 20 ns, stays
-* there 200 ns and returns in 20 ns, with the macro listening.
+* there 200 ns and returns in 20 ns, with the macro listening. The dip starts 100 ns
+* after ready at the slowest corner, so that sq's quiet level is read while listening.
+* At 500 ns it came 2.5 ns after ready at ss_cold.
 vdd vdd 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip+20n} {vdip} {t_dip+220n} {vdip} {t_dip+240n} {vdd})
 vss vss 0 0
 
@@ -18,10 +20,11 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 100
 
 * BURSTS
-* The 150 mV burst starts 150 ns after the slowest recalibration seen at tt would end,
-* and the 50 mV burst 150 ns after the 150 mV burst, each with sq at rest.
-venv env 0 pwl(0 0 1380n 0 1381n 0.15 1400n 0.15 1401n 0
-+ 1551n 0 1552n 0.05 1751n 0.05 1752n 0)
+* The 150 mV burst starts over 150 ns after the slowest recalibration ends (ss_cold,
+* ready back at about 1307 ns), and the 50 mV burst 150 ns after the 150 mV burst, each
+* with sq at rest.
+venv env 0 pwl(0 0 1480n 0 1481n 0.15 1500n 0.15 1501n 0
++ 1651n 0 1652n 0.05 1851n 0.05 1852n 0)
 
 * ngspice lowers trtol to 1 when XSPICE devices are present; 3 as in the squelch bench.
 .options klu xtrtol=3
@@ -33,15 +36,15 @@ save v(vdd) v(env) v(detect) v(ready) v(en) v(cal_err) v(code0) v(code1) v(code2
 * Free steps except from 10 ns before each burst to 15 ns after it, and through the
 * 50 mV burst to the end. A stop condition stays until deleted.
 set nostepsizelimit
-stop when time > 1370n
-tran 20p 1780n
+stop when time > 1470n
+tran 20p 1880n
 unset nostepsizelimit
 delete all
-stop when time > 1416n
+stop when time > 1516n
 resume
 set nostepsizelimit
 delete all
-stop when time > 1541n
+stop when time > 1641n
 resume
 unset nostepsizelimit
 delete all

@@ -110,6 +110,14 @@ proc dip::figures {path} {
         dict set figures ok 0
         return $figures
     }
+    # the quiet level before the dip must come from listening, after the search's last
+    # decisions, whose kickback holds sq elsewhere
+    if {$t_ready > $steady_end - $wsq::quiet_window} {
+        wsq::note [format "the supply leaves its value %.1f ns after ready, before %.0f ns of listening" \
+            [expr {($steady_end - $t_ready) * 1e9}] [expr {$wsq::quiet_window * 1e9}]]
+        dict set figures ok 0
+        return $figures
+    }
     set t_cal [expr {$t_ready - $t_on}]
     set code_before [expr {round([wsq::value_at $times $code $steady_end])}]
     dict set figures cal_ns [expr {$t_cal * 1e9}]

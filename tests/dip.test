@@ -58,6 +58,12 @@ test dip-4 {a macro deaf after the dip fails and prints no count of false detect
 } -result {0 0 40 0}
 
 # INPUT
+test dip-7 {a dip that starts before 20 ns of listening gives no quiet level and fails} -body {
+    set wsq::notes {}
+    set figures [dip::figures [dip_record dip_early]]
+    list [dict get $figures ok] [dict exists $figures false_detects] [string match "*after ready*" $wsq::notes]
+} -result {0 0 1}
+
 test dip-5 {a garbled record is refused} -body {
     dip::figures [file join $here cases dip_garbled.dat]
 } -returnCodes error -match glob -result {*not a number*}

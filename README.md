@@ -176,10 +176,18 @@ squelch measurement now refuses its record, which stops 57.5 ns after its 400 mV
 ## Supply dip and slow ramp
 
 A dip of vdd below the supply trip clears the internal enable, and the macro
-recalibrates in full once the supply is back. In bench `dip` at tt (2026-12-23,
-extracted core, schematic bias), a dip to 1.0 V for 200 ns while listening gave `ready`
-again 457 ns after the supply returned, code 38 as before the dip, and a 150 mV burst
-flagged in 7.3 ns. The same bench on the bias without the dip latch gives ok 0.
+recalibrates in full once the supply is back. Bench `dip` dips vdd to 1.0 V for 200 ns
+while listening. CI runs it at tt, and `make dip_corners` at ss_cold and ff_hot. In
+`signoff sim` runs of all three corners on 2026-12-23 (extracted core, schematic bias)
+it gave:
+
+| Corner | code before | recalibration (ns) | code after | 150 mV flagged (ns) | false detects | ok |
+|---|---|---|---|---|---|---|
+| tt | 38 | 456.8 | 37 | 7.32 | 0 | 1 |
+| ss_cold | 38 | 480.6 | 38 | 7.48 | 0 | 1 |
+| ff_hot | 38 | 441.6 | 37 | 7.26 | 0 | 1 |
+
+The same bench on the bias without the dip latch gives ok 0 at tt.
 
 With `en` tied high on a 1.2 to 1.62 V ramp over 2 us (`make supply_slow`, the same
 runs made one bench at a time on 2026-12-23), ss_cold trimmed at 1.45 to 1.53 V to code

@@ -42,3 +42,8 @@ before, and the dip runs as above. At tt and ss_cold the l=0.15 version drew 53.
 The dip bench with the bias of before (whole macro at tt, extracted core) gives ok 0:
 `ready` came back 395 ns after the supply regained 1.35 V, against at least 440 for a
 full wait and search, and the code was 38 before and after. With the latch it is 457 ns.
+
+The bench's dip first started at 500 ns, 2.5 ns after `ready` at ss_cold, so the quiet
+level it takes before the dip came from the search's last decisions, and both bursts
+after the dip read 5.7 mV off rest (ok 0). The dip now starts at 600 ns, and the
+measurement gives no figure when the supply leaves before 20 ns of listening.
