@@ -729,8 +729,9 @@ core, unless the CI run is named.
        until the supply is back above the trip. The preset and both delays then
        run in full.
      - Rows supply_dip and supply_dip_quiet at tt (bench ``dip``: ready back
-       457 ns after the supply, code 38 before and after; the old bias gives
-       ok 0). ``make supply_slow`` at ss_cold and ff_hot, recorded in the README.
+       457 ns after the supply, code 38 before and 37 after; the old bias gives
+       ok 0). ``make dip_corners`` at ss_cold and ff_hot and ``make supply_slow``
+       at the same corners, recorded in the README.
    * - DR-45
      - en_pulse took a recalibration to the wrong code as full and sent no 50 mV
        burst after a pulse.
