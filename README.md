@@ -223,6 +223,7 @@ signoff/pending, which CI prints.
     make power        # the power bench alone
     make supply_ramp  # power-up with en high, about 20 minutes of one core (CORNER=tt by default)
     make supply_slow  # slow ramp with en high at ss_cold and ff_hot, outside CI
+    make dip_corners  # the supply dip at ss_cold and ff_hot, outside CI
     make en_pulse     # en pulses across the filter's edge at every corner, outside CI
     make crossings    # block benches and the threshold at the crossings, outside CI
     make blocks       # block benches on the schematic at every corner, outside CI
