@@ -799,4 +799,79 @@ core, unless the CI run is named.
      - tests/measure.test and tests/model.test (the last fall of ``cmp`` in
        ngspice).
 
-No reviewer has read the booster's copy of ``vth`` or the dip latch as built.
+Review of the booster's copy of vth and the dip latch
+-----------------------------------------------------
+
+One reviewer read the specification, the plan and the project as built for the
+booster's PMOS half on the copy of ``vth`` and the ``dip`` latch in the bias, and ran
+nine ``signoff sim`` runs of benches of their own (bias, core and string, or the
+whole macro) at tt and ss_cold, with the extracted core and no mismatch. ff_hot, the
+follower's mismatch and ``en`` toggling while listening were not run. None of the
+fixes below is built yet; each open case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6-1
+     - A dip to 1.0 V with 1 ns edges at ss_cold trips the supply only once vdd
+       is at 1.0 V, where the ``dip`` inverter charges its 32 fF to 0.3 V. ``dipn``
+       clears ``en_int``, but the hold is lost when ``en_late`` falls, and
+       ``en_int`` sets again 292 ns later with vdd still at 1.0 V, so the delays
+       run partly in the dip. Whole macro, 450 ns dip: ``ready`` back 426 ns after
+       the supply against the 457 ns of a full wait and search, ok 0.
+     - medium
+     - Not built. Hold the latch on a fast cross-coupled pair on ``dipn`` and
+       keep the capacitor on the release path into ``ref_on`` alone, or give the
+       ``dip`` inverter a stronger pull-up.
+     - Open (dip_fast_edges). The bench ``dip`` has 20 ns edges, where ``dip``
+       sets at about 1.3 V and the hold works at every corner.
+   * - R6-2
+     - During the wait the code is 0 and the booster holds ``sq`` 52.6 mV under
+       rest. When ``vth`` steps up, ``pcopy`` charges only from the copy diode's
+       1.9 uA and lags by 124 mV 29 ns later, so ``sq`` is still 3.7 mV
+       (0.66 LSB) low at the first decision (ss_cold, quiet ``sq`` at 2.5 sigma,
+       code stepped from 0 to 60). A part whose quiet level sits within 4 mV
+       above the first tap tested would trim one code low. A search ending on a
+       wrong code was not run.
+     - low
+     - Not built. Present code 32 or the last trim during the wait, and give
+       ``pcopy`` a larger pull-up.
+     - Open (booster_copy_slew).
+   * - R6-3
+     - At code 60 and ss_cold ``pcopy`` sits only 1.5 mV above ``vth``, where the
+       follower's comment gave 15 to 39 mV over the corners, so the PMOS onset
+       is 13 mV nearer the quiet ``sq`` on exactly the parts with a large
+       positive offset. At that hand-set code, 5 codes above a real trim, a
+       150 mV burst crossed ``vth`` in 6.25 ns.
+     - low
+     - The comment now gives the figure at the trimmed code and at code 60.
+       offset_corner trims by operating points, so it does not show the copy at
+       a searched code.
+     - Open (booster_copy_high_code): offset_corner with a transient search.
+   * - R6-4
+     - A flat dip of 1 to 2 ns to 1.0 V does not trip the supply but swings
+       ``vb`` by -110 and +40 mV, with ``ready`` staying high. Whether a false
+       ``detect`` follows was not run.
+     - low
+     - None yet.
+     - Not shown.
+   * - R6-5
+     - The bias's supply current with ``en`` low read 0.12 uA at tt on a ringing
+       transient meter, against the plan's 0.1 uA; the dip latch's note gives
+       53 nA from a settled run.
+     - low
+     - To be settled by an operating point with ``en`` low, with the power-down
+       bench.
+     - Not shown; the power_down item covers it.
+
+The reviewer found sound: dips of 4 to 50 ns and of 200 ns to 0.6 V and to 0 V at tt
+and ss_cold (``en_int`` cleared, the full delays run, the latch never stuck), ``en``
+falling and rising during a 1 us dip, the copy node after a 400 mV burst (kicked
+10.9 mV, back within 60 ns) and the sign of the first search decision with the
+booster's pull at code 0.

@@ -30,9 +30,10 @@ XMpc6 pcopy pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=
 * their drops cancel and pcopy follows vth while it sources the PMOS diode's 5 uA. vth
 * is a string tap behind switches and drives only the follower's gate. The pair is NMOS
 * because pcopy must follow vth up to code 63 at ss_cold, where vth plus a PMOS
-* follower's V_SG leaves its source no headroom under 1.62 V. pcopy sits 15 to 39 mV
-* above vth over the corners, because the sixth finger's half width only roughly
-* balances the fingers' channel-length modulation.
+* follower's V_SG leaves its source no headroom under 1.62 V. With vth 66 mV above
+* vdd/2, pcopy sits 15 to 39 mV above it over the corners, because the sixth finger's
+* half width only roughly balances the fingers' channel-length modulation. At code 60
+* and ss_cold the gap shrinks to 1.5 mV.
 XMf shift vth vdd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc pcopy pcopy shift vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpc pcopy vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
