@@ -101,8 +101,10 @@ locked to the clock.
 The run took 182.4 CPU minutes, against the plan's 150: the whole macro's
 configuration 23.1 minutes of wall time and 166.0 CPU minutes, the core's 5.4 and 15.9.
 For its first ten minutes a simulation left over from a solver trial ran beside it on
-the same 8 cores. The datasheet carries the same run. Every unmet item is
-in signoff/pending.
+the same 8 cores. Held to 2 cores with taskset, .ci/run on a clean clone of the next
+commit (1c7701d) passed in 5450 s, inside CI's two-hour limit, with 173.4 CPU minutes,
+while other runs used the remaining cores. The datasheet carries the run of debe265.
+Every unmet item is in signoff/pending.
 
 doc/datasheet.md is the datasheet. It holds every row of the specification and of the
 project with its limit, its figure at each corner, whether the figure comes from the

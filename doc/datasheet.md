@@ -188,7 +188,8 @@ must see its row fail. In the same run all four were caught.
 | a via left out under every jog to the right of the core (signoff/wsq_core.toml) | lvs | caught by LVS |
 
 The load fault's row is now core_step150_tt, the same figure at typical alone, so the
-fault reruns one core run instead of three; that form has not yet been through a CI run.
+fault reruns one core run instead of three. In the CI runs of 1c7701d and 67259e7 it was
+caught at 103.3 mV.
 
 ### The core alone
 

@@ -73,3 +73,5 @@ Tried and refused:
 CI on a clean clone of debe265 passed in 1741 s on 8 cores with 182.4 CPU minutes
 (whole macro 23.1 minutes wall and 166.0 CPU, core 5.4 and 15.9), with a solver trial
 left running beside it for the first ten minutes. The 150 CPU minutes are not met.
+Held to 2 cores with taskset, CI on a clean clone of 1c7701d passed in 5450 s, inside
+the two-hour limit, with 173.4 CPU minutes, while other runs used the remaining cores.
