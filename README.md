@@ -140,10 +140,12 @@ end. Resistors longer than 25 um are drawn as straight pieces in series.
 
 `signoff run signoff/wsq_core.toml` (kind analog) checks the core alone: the kit's
 DRC in KLayout and Magic, LVS against spice/wsq_core.sp with netgen, the extraction,
-two rows of its own on bench `core_step` (the step on `sq` for a 150 mV burst, at least
-120 mV, and the recovery within 50 mV of rest after a 400 mV burst, at most 20 ns), and
-one planted fault (tests/faults/core_drain_via.patch, a via left out under every jog
-to the right, which LVS must catch). Its figures are in the datasheet.
+rows of its own on bench `core_step` (the step on `sq` for a 150 mV burst, at least
+120 mV, at every corner and again at tt alone, and the recovery within 50 mV of rest
+after a 400 mV burst, at most 20 ns), and two planted faults: a via left out under
+every jog to the right (tests/faults/core_drain_via.patch), which LVS must catch, and
+the squarer's load divider drawn short (tests/faults/squarer_load_short.patch), which
+the step row at tt must catch. Its figures are in the datasheet.
 
 ## Pulses on en
 
