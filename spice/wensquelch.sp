@@ -30,7 +30,8 @@ cen_int en_int vss 15f
 
 * CALIBRATION LOGIC
 * The bench includes one view of wsq_logic: spice/wsq_logic_cosim.sp (Icarus through
-* d_cosim) or the synthesised kit cells written by flow/logic_cells.tcl.
+* d_cosim) or the synthesised kit cells written by flow/logic_cells.tcl (no clock tree;
+* at ss_cold they never calibrate).
 xlogic clk en_int bias_ok margin0 margin1 margin2 margin3 margin4 cmp
 + code0 code1 code2 code3 code4 code5 cmp_en cmp_clr detect ready cal_err vdd vss wsq_logic
 .ends wensquelch

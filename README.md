@@ -82,7 +82,7 @@ locked to the clock.
 | threshold_sigma, 30 mismatch samples | 8.33 mV | 2.24 | | | met |
 | vth_samples, each of the 30 samples | 65 to 115 mV | 91.9 to 101.5 | | | met |
 | vth_corners, no mismatch | 65 to 115 mV | 96.7 | 92.0 | 101.5 | met |
-| power while listening, logic as kit cells | 1.6 mW, stretch 1 | 0.891 | | | met, stretch met |
+| power while listening, logic as synthesised kit cells, without the clock trees | 1.6 mW, stretch 1 | 0.891 | | | met; stretch missed with the routed logic's clock trees, which this figure leaves out |
 | servo_pm (blocks' schematics, ideal bias currents) | 55 deg | 68.3 | 70.9 | 67.4 | met |
 | bias_pm | 55 deg | 121.5 | 123.4 | 116.7 | met |
 | bias_startup, vb from the g'm peak | 50 mV | 4.1 | 10.5 | 17.4 | met |
@@ -125,7 +125,9 @@ ss_100C_1v60 and ff_n40C_1v95. The comparator takes `clk` at the pin, so the
 constraints time `cmp_en` and `cmp_clr` against the pin's clock with the tree's
 latency counted, and bench `squelch_late` repeats the squelch run at ss_cold with the
 logic's clock delayed in co-simulation by the latest register's latency from the flow.
-The power bench simulates the same synthesised netlist as kit cells.
+The power bench simulates the same synthesised netlist as kit cells. That netlist has
+no clock tree, so it serves the power bench at tt alone. At ss_cold its step clock does
+not switch the search registers, and the macro never calibrates with it.
 
 ## Layout
 

@@ -3,7 +3,7 @@
 wensquelch is a signal-detect (squelch) macro for the receive lane of a SKY130 link. It
 asserts `detect` within 10 ns of a 2.5 GHz burst of 150 mV peak at `in`, never asserts it
 for 50 mV, and trims its own threshold each time `en` rises. It runs from 1.62 to 1.98 V
-at -40 to 105 C with a 500 MHz clock from the chip, and draws under 1 mW while listening.
+at -40 to 105 C with a 500 MHz clock from the chip, and draws under 1.6 mW while listening.
 
 We square the AC-coupled input in four nfet_01v8 units held at the peak of their g'm,
 average the squared current, and mirror it into a res_high_po load on `sq`. A matched
@@ -115,7 +115,7 @@ from `sq` at rest, and the carrier runs 5000 ppm below 2.5 GHz.
 | valid_time | 500 ns | 459 | 477 | 447 | transistors, extracted core | met |
 | threshold_sigma, 30 mismatch samples | 8.33 mV | 2.24 | | | transistors, extracted core | met |
 | servo_pm | 55 deg | 68.3 | 70.9 | 67.4 | blocks' schematics, ideal bias currents | met |
-| power while listening | 1.6 mW, stretch 1.0 | 0.891 | | | transistors, logic as kit cells | met, stretch met |
+| power while listening | 1.6 mW, stretch 1.0 | 0.891 | | | transistors, logic as synthesised kit cells, without the clock trees | met; stretch missed with the routed logic's clock trees, which this figure leaves out |
 | bias_pm | 55 deg | 121.5 | 123.4 | 116.7 | schematic | met |
 | bias_startup (vb from the g'm peak) | 50 mV | 4.1 | 10.5 | 17.4 | schematic | met |
 | model_vth (model against transistors) | 10 mV | 4.07 | 2.86 | 4.07 | model and transistors | met |
@@ -130,7 +130,8 @@ ss_100C_1v60 and ff_n40C_1v95, one corner at a time, with a 5% derate, and gives
 worst of the three (setup +0.070, +0.209 and +0.645 ns). The servo probe breaks the
 loop at `vload` on the blocks' schematics with ideal bias currents, and bench
 `servo_step` below runs the same loop through the extracted core with the real bias.
-The power is 0.820 mW for the analog blocks and 0.071 mW for the logic.
+The power is 0.820 mW for the analog blocks and 0.071 mW for the synthesised logic,
+without its clock trees.
 
 ### Rows of the project
 
